@@ -1,0 +1,42 @@
+# locus-peak build and checks
+
+PYTHON ?= /usr/bin/python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all deps gmid logic channel check tests clean
+
+all: deps gmid logic channel
+
+deps:
+	@$(PYTHON) -c "import numpy" || { echo "numpy is missing: run .ci/run or apt-get install python3-numpy"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
+
+gmid: build/gmid/nfet_01v8.npz
+
+build/gmid/nfet_01v8.npz: scripts/gmid.py
+	$(PYTHON) scripts/gmid.py
+
+logic: build/cal/cal_cosim.vvp
+
+build/cal/cal_cosim.vvp: rtl/cal.sv rtl/cal_cosim.sv
+	mkdir -p build/cal
+	iverilog -g2012 -o $@ rtl/cal_cosim.sv rtl/cal.sv
+
+channel: logic
+	$(SIGNOFF) sim signoff/channel.toml channel --corner tt
+
+tests: gmid
+	$(PYTHON) -m pytest -q tests
+
+check: deps gmid logic
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

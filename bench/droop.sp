@@ -1,0 +1,35 @@
+locus-peak hold droop
+.include $ROOT/spice/channel.spice
+
+.param t_release=55u t_clock_stop=75u
+.param ithr_event=40n ithr_cal=2u
+
+.include $ROOT/bench/fixture.spi
+
+* threshold: 2 uA through calibration, then low for the events
+ithr 0 ithr pwl(0 {ithr_cal} {t_clock_stop-4u} {ithr_cal} {t_clock_stop-3u} {ithr_event})
+
+* a small and a large event, each held with read low for 21 us, then read out
+iq1 0 in pwl(0 0 74u 0 74.001u 5n 74.01u 5n 74.011u 0)
+iq2 0 in pwl(0 0 104u 0 104.001u 200n 104.01u 200n 104.011u 0)
+vread read_source 0 pwl(0 0 98u 0 98.001u {vdd} 100u {vdd} 100.001u 0)
+
+.control
+save v(x1.xpd.hold) v(x1.vsh) v(vdd)
+tran 20n 128u
+meas tran peak_small_at max_at v(x1.vsh) from=74u to=80u
+meas tran peak_large_at max_at v(x1.vsh) from=104u to=110u
+let small_start = peak_small_at + 1u
+let small_end = peak_small_at + 21u
+let large_start = peak_large_at + 1u
+let large_end = peak_large_at + 21u
+meas tran small_1 find v(x1.xpd.hold) at=$&small_start
+meas tran small_21 find v(x1.xpd.hold) at=$&small_end
+meas tran large_1 find v(x1.xpd.hold) at=$&large_start
+meas tran large_21 find v(x1.xpd.hold) at=$&large_end
+let droop_small = abs(small_1 - small_21) * 1000
+let droop_large = abs(large_1 - large_21) * 1000
+echo "droop_mv = $&droop_small"
+echo "droop_mv = $&droop_large"
+.endc
+.end

@@ -1,0 +1,27 @@
+locus-peak idle power after calibration
+.include $ROOT/spice/channel.spice
+
+.param t_release=55u t_clock_stop=1
+.param ithr_event=40n ithr_cal=2u
+
+.include $ROOT/bench/fixture.spi
+
+* threshold: 2 uA through calibration, then low
+ithr 0 ithr pwl(0 {ithr_cal} 71u {ithr_cal} 72u {ithr_event})
+vread read_source 0 0
+
+.control
+save v(cal_done) i(vsupply) v(vdd)
+tran 20n 86u
+meas tran supply find v(vdd) at=50u
+let half = supply / 2
+meas tran t_done when v(cal_done)=$&half rise=1
+let t_from = t_done + 2u
+let t_to = t_done + 12u
+meas tran current avg i(vsupply) from=$&t_from to=$&t_to
+let power_mw = abs(current) * supply * 1000
+let current_ua = abs(current) * 1e6
+echo "power_mw = $&power_mw"
+echo "current_ua = $&current_ua"
+.endc
+.end
