@@ -1,13 +1,15 @@
 locus-peak channel bench
 .include $ROOT/spice/channel.spice
 
-.param t_release=55u t_clock_stop=75u t_ramp=535u t_end=620u
-.param ithr_event=40n ithr_cal=2u
+.param t_release=55u clock_cycles=200 t_ramp=535u t_end=620u
+* The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
+* carries that much more than the net threshold current.
+.param ithr_leak=85n ithr_event={40n+ithr_leak} ithr_cal={2u+ithr_leak}
 
 .include $ROOT/bench/fixture.spi
 
 * threshold: 2 uA through calibration, then low for events, then a slow ramp through the baseline
-ithr 0 ithr pwl(0 {ithr_cal} {t_clock_stop-4u} {ithr_cal} {t_clock_stop-3u} {ithr_event} {t_ramp} 20n {t_ramp+80u} -20n)
+ithr 0 ithr pwl(0 {ithr_cal} {t_release+16u} {ithr_cal} {t_release+17u} {ithr_event} {t_ramp} {20n+ithr_leak} {t_ramp+80u} {-20n+ithr_leak})
 
 * charge as 10 ns pulses
 iq1 0 in pwl(0 0 74u 0 74.001u 50n 74.01u 50n 74.011u 0)
@@ -21,7 +23,7 @@ vread read_source 0 pwl(0 0 80u 0 80.001u {vdd} 82u {vdd} 82.001u 0 96u 0 96.001
 
 .control
 save v(rst) v(cal_done) v(pdo) v(flag) v(x1.vsh) v(x1.vbl) v(x1.xdisc.thr) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 620u
+tran 20n 620u 0 500n
 meas tran supply find v(vdd) at=50u
 let half = supply / 2
 meas tran t_rst when v(rst)=$&half fall=1
@@ -37,7 +39,7 @@ meas tran vbl_at_flag find v(x1.vbl) at=$&t_flag
 meas tran trim_word find v(trim4) at=100u
 let cal_done_us = (t_done - t_rst) * 1e6
 let gain_mv_per_fc = (held_b - held_a) * 1000 / 1.0
-let threshold_error_fc = abs(thr_at_flag - vbl_at_flag) * 1000 / gain_mv_per_fc
+let threshold_error_fc = abs((thr_at_flag - vbl_at_flag) * 1000 / gain_mv_per_fc)
 let small_a_mv = (held_c - baseline) * 1000
 let small_b_mv = (held_d - baseline) * 1000
 echo "cal_done_us = $&cal_done_us"

@@ -1,13 +1,15 @@
 locus-peak hold droop
 .include $ROOT/spice/channel.spice
 
-.param t_release=55u t_clock_stop=75u
-.param ithr_event=40n ithr_cal=2u
+.param t_release=55u clock_cycles=200
+* The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
+* carries that much more than the net threshold current.
+.param ithr_leak=85n ithr_event={40n+ithr_leak} ithr_cal={2u+ithr_leak}
 
 .include $ROOT/bench/fixture.spi
 
 * threshold: 2 uA through calibration, then low for the events
-ithr 0 ithr pwl(0 {ithr_cal} {t_clock_stop-4u} {ithr_cal} {t_clock_stop-3u} {ithr_event})
+ithr 0 ithr pwl(0 {ithr_cal} {t_release+16u} {ithr_cal} {t_release+17u} {ithr_event})
 
 * a small and a large event, each held with read low for 21 us, then read out
 iq1 0 in pwl(0 0 74u 0 74.001u 5n 74.01u 5n 74.011u 0)
@@ -16,7 +18,7 @@ vread read_source 0 pwl(0 0 98u 0 98.001u {vdd} 100u {vdd} 100.001u 0)
 
 .control
 save v(x1.xpd.hold) v(x1.vsh) v(vdd)
-tran 20n 128u
+tran 20n 128u 0 500n
 meas tran peak_small_at max_at v(x1.vsh) from=74u to=80u
 meas tran peak_large_at max_at v(x1.vsh) from=104u to=110u
 let small_start = peak_small_at + 1u

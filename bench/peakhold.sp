@@ -2,13 +2,15 @@ locus-peak held peak against the shaper peak
 .include $ROOT/spice/channel.spice
 
 .param qin=0.5
-.param t_release=55u t_clock_stop=75u
-.param ithr_event=40n ithr_cal=2u
+.param t_release=55u clock_cycles=200
+* The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
+* carries that much more than the net threshold current.
+.param ithr_leak=85n ithr_event={40n+ithr_leak} ithr_cal={2u+ithr_leak}
 
 .include $ROOT/bench/fixture.spi
 
 * threshold: 2 uA through calibration, then low for the event
-ithr 0 ithr pwl(0 {ithr_cal} {t_clock_stop-4u} {ithr_cal} {t_clock_stop-3u} {ithr_event})
+ithr 0 ithr pwl(0 {ithr_cal} {t_release+16u} {ithr_cal} {t_release+17u} {ithr_event})
 
 * one event right after calibration, no read before it
 iq 0 in pwl(0 0 74u 0 74.001u {qin*100n} 74.01u {qin*100n} 74.011u 0)
@@ -16,7 +18,7 @@ vread read_source 0 pwl(0 0 80u 0 80.001u {vdd} 82u {vdd})
 
 .control
 save v(pdo) v(x1.vsh) v(cal_done) v(vdd)
-tran 20n 82u
+tran 20n 82u 0 500n
 meas tran shaper_peak max v(x1.vsh) from=74u to=80u
 meas tran held find v(pdo) at=81.9u
 let error_mv = abs(held - shaper_peak) * 1000

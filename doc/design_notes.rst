@@ -22,3 +22,160 @@ Sweep of pfet_01v8_lvt failed at L = 0.15 um
    Symptom: ngspice stopped with "could not find a valid modelname".
    Cause: the kit bins pfet_01v8_lvt from L = 0.35 um only.
    Fix: ``scripts/gmid.py`` sweeps that device from 0.35 um.
+
+Whole-channel benches
+---------------------
+
+Cosimulation stopped with a time reversal
+   Symptom: the first whole-channel run stopped at 3.06 us, during the supply ramp, with "time
+   reversal in Icarus Shim VPI".
+   Cause: the reset input changed the logic's outputs, d_cosim truncated the analog step to
+   deliver them, and the analog solver then rejected a step and went back behind the time that
+   Icarus had already reached. d_cosim cannot roll Icarus back.
+   Fix: the logic's outputs carry a 10 ns delay (the ``delay`` parameter of d_cosim), so an
+   output change that falls inside the current analog step is delivered directly instead of by
+   truncation. A 10 ns output delay is below what the kit buffers add anyway.
+
+Whole-channel runs were too slow for CI
+   Symptom: 12 us of supply ramp and reset took 76 s of CPU for 3,789 time points.
+   Cause: about 550 BSIM4 devices at about 20 ms a time point, with the 10 MHz clock forcing
+   time points during the whole reset, and a print step of 20 ns that also capped the largest
+   step.
+   Fix: the fixture starts the clock 0.5 us before reset release and stops it after 200 cycles
+   (the pulse source's count), and every whole-channel transient states a largest step of
+   500 ns.
+
+Threshold source lost current to its parallel resistor
+   Symptom: with ithr at 40 nA the comparator fired on the baseline.
+   Cause: the 10 MOhm in parallel with the bench's threshold source sits at about VBL, so it
+   draws about 85 nA from the pin, more than the whole event threshold.
+   Fix: the benches add 85 nA to every ithr level, so the net current into the pin is the one
+   intended. The threshold error is measured on the threshold node itself, so this offset does
+   not enter it.
+
+Baseline holder started wound up
+   Symptom: after reset release the baseline stayed 40 to 76 mV above VBL at every corner, from
+   the whole channel and from the front-end start-up bench (tt, ss_cold and ff_hot).
+   Cause: the integrator capacitor returned to vdd, so the supply ramp left its node at vdd with
+   the injector off. The node then had to slew about 0.9 V at 13 mV/us (the fast-mode tail
+   current into 1.6 pF), longer than the 50 us reset.
+   Fix: the integrator is split into two equal MIM capacitors, one to vdd and one to vss, so the
+   ramp leaves the node near mid-supply, close to its operating point. The baseline is then within
+   1.2 mV (tt), 0.5 mV (ss_cold) and 3.7 mV (ff_hot) of VBL at reset release, and within 2.1 mV at
+   100 us (front-end start-up bench with the BLH, schematic).
+
+Front end
+---------
+
+MOS capacitors wired with the gate on the rail
+   Symptom: peaking at 0.7 us and a gain of 380 mV/fC (noise bench, tt).
+   Cause: the terminal order of the integrators' MOS capacitors was wrong (d g s b).
+   Fix: the gate is on the signal node.
+
+Folding sink as an NMOS mirror
+   Symptom: ENC of about 300 e, dominated by bias devices.
+   Cause: an 18-fold mirror copied the bias noise onto the CSA's folding node.
+   Fix: an 8.3 kOhm res_high_po sink, filtered bias gates and a degenerated PMOS load.
+
+Wrong integrator topology in stage 2
+   Symptom: a high-frequency gain of 15.8 instead of 7.4, and unequal divider ratios.
+   Cause: a T-network in the reference arm sets the driving-point impedance, which adds a zero
+   and not a pole.
+   Fix: an RC ladder on thin-oxide MOS capacitors in the signal arm.
+
+Positive loop through vcsa_ref
+   Symptom: the Tian loop gain of stage 1 read -180 degrees at DC and the gain was 4% high.
+   Cause: stage 2's reference arm drew signal current from vcsa_ref, which is stage 1's
+   reference.
+   Fix: a 5 us RC filter on stage 1's reference. The loop_shaper1 probe cuts both paths.
+
+False operating points from res_xhigh_po
+   Symptom: nodes at -2 kV, vsh at -0.9 V or +2.7 V, depending on the corner and the order of
+   analyses.
+   Cause: the model's voltage term turns negative at a few hundred volts, and a free Newton
+   start can land there.
+   Fix: the small-signal benches set nodesets near the real levels and tighter gmin and rshunt,
+   and check each operating point.
+
+Slow start-up of the charge amplifier
+   Symptom: CSA output at a rail for more than 150 us after the supply ramp.
+   Cause: the Mf and Mz gate capacitors returned to vdd and dragged the gates up, a 26 us
+   cascode-gate filter lagged, and only Mf could remove the charge that the ramp left on Cf.
+   Fix: gate capacitors to vcsa_ref, filters of 5 to 8 us, and a switch that shorts Cf while rst
+   is high (the csa cell gained an rst port).
+
+Gain spread over the capacitor corners
+   Symptom: 181.0 mV/fC at cap high and 220.7 mV/fC at cap low with typical transistors, about
+   ±10%, where the plan expected ±5% (capgain bench, schematic).
+   Cause: the integrators had to be shorter than the differentiator to absorb the amplifiers'
+   delays, so the differentiator on MIM no longer compensates as much of the MIM spread.
+   Fix: none yet. Both figures are inside the gain window. Shortening R1 further narrows the
+   spread but costs about 50% in ENC.
+
+Poly resistor noise missing from .noise
+   Symptom: the stage 1 feedback resistor contributed nothing to the output noise.
+   Cause: the kit draws the res_xhigh_po body as a behavioural resistor, which .noise treats as
+   noiseless.
+   Fix: the noise bench adds a 4kT/R current source across each poly body and prints the
+   contribution of R1 (608 uV at tt).
+
+Discriminator and baseline holder
+---------------------------------
+
+Slow trip-point measurement
+   Symptom: a DC sweep for the trip point took 4.5 minutes a run, with gmin stepping at every
+   point.
+   Fix: a unity-gain servo on the comparator's output stage finds the trip point in one
+   operating point (about 5 s). A servo of gain 1000 around the whole chain failed in some
+   mismatch samples.
+
+Servo range
+   Symptom: a false trip shift of 217 mV at thresholds above +0.36 V.
+   Cause: the servo was referred to VBL and could not reach them.
+   Fix: the servo is referred to the threshold node.
+
+Non-converged half-cell point
+   Symptom: one ss_cold sample printed a half-cell step of -1167 mV.
+   Cause: an operating point with cal_done high did not converge, and the range check caught
+   it.
+   Fix: a nodeset for the flag logic and an explicit convergence check in the trim script.
+
+Rth 10% low
+   Symptom: a threshold of 90.4 mV at 1 uA.
+   Cause: res_high_po_0p35 has about 995 Ohm/um plus 962 Ohm of ends in the kit's models.
+   Fix: l = 24.16 um a segment, which gives 100.8 mV at 1 uA (disc_tran, tt).
+
+Slow comparator
+   Symptom: a delay of 163 ns at 5 mV overdrive.
+   Cause: the second-stage mirror and output gates were too large.
+   Fix: smaller devices give 65 ns at tt. The offset sigma rose from about 3.3 to 4.1 mV.
+
+BLH reference too strong
+   Symptom: a normal-mode time constant of 12 us and a fast-mode phase margin of 2.9 degrees.
+   Cause: the vbp-derived reference gave 44 nA instead of 10 nA.
+   Fix: two long devices in series and a 1.6 pF integrator.
+
+BLH railed at ff_hot
+   Symptom: the baseline sat 13 mV below VBL.
+   Cause: a 2 nA sink could not absorb the current of Mz at ff_hot.
+   Fix: a sink of about 4 nA.
+
+Baseline moved between modes
+   Symptom: 1 mV between the fast-mode and normal-mode baselines.
+   Cause: the mirror node moves 170 mV between modes and the transconductor's gain was finite.
+   Fix: lvt cascodes at VBL, which leave 0.12 to 0.19 mV (loop_blh, three corners).
+
+Mode-switch kick
+   Symptom: a 6.4 mV step on the integrator and a 10.6 mV baseline swing when rst fell.
+   Cause: the charge that moves the mirror node reached the integrator.
+   Fix: a small capacitor from the inverted rst supplies that charge, with a smaller pair and a
+   separate sink reference. The remaining excursion is 0.8 mV at tt and 1.3 mV at ss_cold
+   (blh_mode).
+
+Calibration ran in 9 us instead of 14.5 us
+   Symptom: the trim search decided a bit every 1.5 to 1.6 us instead of every 2.5 us, and
+   cal_done rose 9.0 us after reset release (channel bench, tt).
+   Cause: the input bridge had an unknown band between 0.5 V and 1.1 V. A clock edge that the
+   analog solver stepped through in two steps reached Icarus as 0 to x and then x to 1, two
+   rising edges, so the counters ran up to twice as fast.
+   Fix: both thresholds of the input bridge are at half the supply, so there is no unknown band.

@@ -11,7 +11,7 @@
 
 * analog blocks
 xbias iref vbn vbp vbl vcsa_ref vgf vgz vdd vss bias
-xcsa in vcsa vgf vbn vbp vdd vss csa
+xcsa in vcsa vgf vbn vbp rst vdd vss csa
 xshaper vcsa vcsa_ref vgz blh vsh vbl vbn vbp vdd vss shaper
 xblh vsh vbl rst blh vbn vbp vdd vss blh
 xdisc vsh vbl ithr trim4 trim3 trim2 trim1 trim0 cal_done flag vbn vbp vdd vss disc
@@ -28,11 +28,11 @@ cw_pdo pdo vss 20f $ wire load estimate
 
 * calibration logic, cosimulated from rtl/cal.sv
 abridge_in [clk rst flag] [logic_clk logic_rst logic_cmp] logic_input
-.model logic_input adc_bridge in_low=0.5 in_high=1.1
+.model logic_input adc_bridge in_low={vdd/2} in_high={vdd/2}
 alogic [logic_clk logic_rst logic_cmp] [logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0 logic_done] null cal_logic
-.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal/cal_cosim.vvp"]
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal/cal_cosim.vvp"] delay=10n
 abridge_out [logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0 logic_done] [cell_trim4 cell_trim3 cell_trim2 cell_trim1 cell_trim0 cell_done] logic_output
-.model logic_output dac_bridge out_low=0 out_high=1.8 t_rise=1n t_fall=1n
+.model logic_output dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * logic outputs through kit buffers
 xbuf_trim4 cell_trim4 vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2

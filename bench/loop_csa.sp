@@ -1,0 +1,124 @@
+locus-peak charge amplifier loop
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/csa.spice
+.include $ROOT/spice/shaper.spice
+
+* reset low through 50 Ohm
+vrst rst_source 0 0
+rrst rst_source rst 50
+
+* supply and reference current with 10 MOhm in parallel
+vdd vdd 0 {vdd}
+iref 0 iref 1u
+rref iref 0 10meg
+
+* sensor: 200 fF and 1 pA of leakage
+csensor in 0 200f
+ileak 0 in 1p
+
+* bias
+xbias iref vbn vbp vbl vcsa_ref vgf vgz vdd 0 bias
+
+* amplifier, its feedback and reset switch copied from the csa cell, and the shaper as its load
+xamp in vcsa vbn vbp vdd 0 csa_amp
+xcf in vcsa_fb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cf 50 fF, the unit cell of Cz and C1
+xmf vcsa_fb vgf in vcsa_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf, 1.7 GOhm at tt, long for the least current at ff_hot
+xrrst rst csa_rstgate 0 sky130_fd_pr__res_xhigh_po_0p35 l=271 $ 2 MOhm
+xcrst 0 csa_rstgate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 pF, 1 us
+xmrst vcsa_fb csa_rstgate in 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small for little charge and leakage at the input
+xshaper vcsa vcsa_ref vgz blh vsh vbl vbn vbp vdd 0 shaper
+
+* Tian probe between the amplifier output and its feedback network
+vprobe vcsa vcsa_fb dc 0 ac 1
+iprobe 0 vcsa dc 0 ac 0
+
+* wire loads and the inputs on vsh
+cw_in in 0 30f $ wire load estimate, bump to CSA gate
+cw_vcsa vcsa 0 15f $ wire load estimate
+cw_blh blh 0 10f $ wire load estimate
+cw_vsh vsh 0 40f $ wire load estimate, shaper to BLH, disc and PD
+cw_vbl vbl 0 60f $ wire load estimate, VBL to every block
+cload_vsh vsh 0 150f $ estimate of the BLH, disc and PD gates until they load vsh here
+
+* rail clamps for the operating point
+* The res_xhigh_po voltage term turns negative at a few hundred volts, so Newton can settle on a false
+* operating point with nodes far outside the rails. These diodes carry 1e-30 A between the rails and
+* take every such root away. They leave DC, AC and noise results unchanged.
+.model rail_clamp d is=1e-30 n=1 cjo=0
+dhigh_iref iref vdd rail_clamp
+dlow_iref 0 iref rail_clamp
+dhigh_vbn vbn vdd rail_clamp
+dlow_vbn 0 vbn rail_clamp
+dhigh_xamp_refsrc xamp.refsrc vdd rail_clamp
+dlow_xamp_refsrc 0 xamp.refsrc rail_clamp
+dhigh_xamp_refgate xamp.refgate vdd rail_clamp
+dlow_xamp_refgate 0 xamp.refgate rail_clamp
+dhigh_xamp_loadgate xamp.loadgate vdd rail_clamp
+dlow_xamp_loadgate 0 xamp.loadgate rail_clamp
+dhigh_xamp_casbias xamp.casbias vdd rail_clamp
+dlow_xamp_casbias 0 xamp.casbias rail_clamp
+dhigh_xamp_casgate xamp.casgate vdd rail_clamp
+dlow_xamp_casgate 0 xamp.casgate rail_clamp
+dhigh_blh blh vdd rail_clamp
+dlow_blh 0 blh rail_clamp
+dhigh_xshaper_s1 xshaper.s1 vdd rail_clamp
+dlow_xshaper_s1 0 xshaper.s1 rail_clamp
+dhigh_vcsa_ref vcsa_ref vdd rail_clamp
+dlow_vcsa_ref 0 vcsa_ref rail_clamp
+dhigh_xshaper_reference xshaper.reference vdd rail_clamp
+dlow_xshaper_reference 0 xshaper.reference rail_clamp
+dhigh_xshaper_mid xshaper.mid vdd rail_clamp
+dlow_xshaper_mid 0 xshaper.mid rail_clamp
+dhigh_xshaper_plus xshaper.plus vdd rail_clamp
+dlow_xshaper_plus 0 xshaper.plus rail_clamp
+dhigh_vbl vbl vdd rail_clamp
+dlow_vbl 0 vbl rail_clamp
+dhigh_xshaper_minus xshaper.minus vdd rail_clamp
+dlow_xshaper_minus 0 xshaper.minus rail_clamp
+dhigh_vsh vsh vdd rail_clamp
+dlow_vsh 0 vsh rail_clamp
+dhigh_rst rst vdd rail_clamp
+dlow_rst 0 rst rail_clamp
+dhigh_csa_rstgate csa_rstgate vdd rail_clamp
+dlow_csa_rstgate 0 csa_rstgate rail_clamp
+dhigh_in in vdd rail_clamp
+dlow_in 0 in rail_clamp
+dhigh_vcsa vcsa vdd rail_clamp
+dlow_vcsa 0 vcsa rail_clamp
+
+* operating point guess
+* The shaper nodes start near their levels, away from such roots (one had a node at -2 kV). The
+* default gmin of 1 pS would mislead the solver, because the reset replicas run on tens of picoamperes,
+* and a 100 TOhm shunt on every node (10 fA at 1 V) keeps the first Newton steps from running away.
+.option gmin=1e-15 rshunt=1e14
+.nodeset v(vcsa_ref)={vdd-1} v(in)={vdd-1} v(vcsa)={vdd-1} v(blh)={vdd-1} v(vsh)=0.85 v(vbl)=0.85
+.nodeset v(xshaper.s1)={vdd-1} v(xshaper.mid)={vdd-1} v(xshaper.reference)={vdd-1} v(xshaper.plus)={vdd-0.95} v(xshaper.minus)={vdd-0.95}
+
+
+.control
+set num_threads=1
+op
+echo "out_dc_v = $&v(vcsa)"
+
+* Tian probe: voltage injection, then current injection
+ac dec 40 10 1g
+let vinj_i = i(vprobe)
+let vinj_v = v(vcsa)
+alter iprobe acmag = 1
+alter vprobe acmag = 0
+ac dec 40 10 1g
+let iinj_i = i(vprobe)
+let iinj_v = v(vcsa)
+let loop = -1/(1 - 1/(2*(ac1.vinj_i*iinj_v - ac1.vinj_v*iinj_i) + ac1.vinj_v + iinj_i))
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf when loop_db=0 fall=1
+meas ac phase_at_ugf find loop_deg when loop_db=0 fall=1
+let pm = 180 + phase_at_ugf
+let ugf_mhz = ugf / 1e6
+let dc_gain_db = loop_db[0]
+echo "phase_margin_deg = $&pm"
+echo "ugf_mhz = $&ugf_mhz"
+echo "loop_gain_db = $&dc_gain_db"
+.endc
+.end

@@ -1,0 +1,75 @@
+* peak detector amplifier as the read-phase buffer, loop gain
+.include $ROOT/spice/peakdet.spice
+
+.param vbl_v = 0.85
+
+* supplies, bias from one unit device each
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdd}
+vss vss 0 0
+ibn vdda vbn 1u
+rbn vdda vbn 10meg
+xbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibp vbp 0 1u
+rbp vbp 0 10meg
+xbp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* read phase held by the bench: peak held, guards and pdo driven
+vtrk trk 0 0
+vboost boost 0 0
+vpq pq 0 {vdd}
+vpqb pqb 0 0
+vpqd pqd 0 {vdd}
+vpqdb pqdb 0 0
+vrden rden 0 {vdd}
+vrdenb rdenb 0 0
+
+* shaper output back at the baseline through 2 kOhm
+vsrc src 0 {vbl_v}
+rsrc src vsh 2k
+
+* held level set through a very large resistor so that the operating point exists
+vheld heldsrc 0 1.05
+rheld heldsrc hold 1e9
+xch hold vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+
+* loop broken between the amplifier output and its feedback switch
+vinj j out dc 0 ac 1
+vld j fb 0
+iinj 0 j dc 0 ac 0
+xcore vsh hold pdo out fb out pk trk boost pq pqb pqd pqdb rden rdenb vbn vbp vdd vss pdcore
+cpdo pdo 0 1p
+
+* Gear integration and a tight truncation tolerance: the kit flops have almost no node
+* capacitance, and with larger steps a latch can flip with no input
+.option method=gear trtol=1
+
+.control
+set num_threads=1
+let pm_min = 1000
+foreach level 0.85 1.05 1.31
+  alter vheld dc = $level
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
+  ac dec 40 1k 2g
+  let tv = -v(out)/v(j)
+  set tvplot = $curplot
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 40 1k 2g
+  let ti = i(vinj)/i(vld)
+  let tl = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
+  let tmag = db(tl)
+  let tph = 180/pi*cph(tl)
+  meas ac ugf when tmag=0 fall=1
+  meas ac phu find tph at=ugf
+  let pm = 180 + phu
+  let dcg = tmag[0]
+  echo "read buffer at $level V: dc gain $&dcg dB, crossover $&ugf Hz, phase margin $&pm deg"
+  if pm < pm_min
+    let pm_min = pm
+  end
+end
+echo "phase_margin_deg = $&pm_min"
+.endc
+.end

@@ -1,0 +1,93 @@
+* peak detector write loop, phase margin and overshoot
+.include $ROOT/spice/peakdet.spice
+
+.param vbl_v = 0.85
+.param vin = 1.05
+
+* supplies, bias from one unit device each
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdd}
+vss vss 0 0
+ibn vdda vbn 1u
+rbn vdda vbn 10meg
+xbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibp vbp 0 1u
+rbp vbp 0 10meg
+xbp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* write phase held by the bench: sink off, latch clear, read off
+* the transient tracks from 0.1 us to 1 us, then writes
+vtrk trk 0 pwl(0 0 0.1u 0 0.101u {vdd} 1u {vdd} 1.001u 0)
+vboost boost 0 0
+vpq pq 0 0
+vpqb pqb 0 {vdd}
+vpqd pqd 0 0
+vpqdb pqdb 0 {vdd}
+vrden rden 0 0
+vrdenb rdenb 0 {vdd}
+
+* input at mid range through 2 kOhm, a 20 mV step at 2 us for the transient
+vsrc src 0 pwl(0 {vin} 2u {vin} 2.02u {vin+0.02})
+rsrc src vsh 2k
+
+* Chold charging current that the rising pulse asks for
+ichg hold 0 1u
+
+* loop broken between the amplifier output and the charging PMOS gate switch
+vinj j out dc 0 ac 1
+vld j drv 0
+iinj 0 j dc 0 ac 0
+xcore vsh hold pdo out out drv pk trk boost pq pqb pqd pqdb rden rdenb vbn vbp vdd vss pdcore
+xch hold vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+cpdo pdo 0 1p
+
+* Gear integration and a tight truncation tolerance: the kit flops have almost no node
+* capacitance, and with larger steps a latch can flip with no input
+.option method=gear trtol=1
+
+.control
+set num_threads=1
+let pm_min = 1000
+foreach cur 0.05u 0.2u 1u
+  alter ichg dc = $cur
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
+  ac dec 40 1k 2g
+  let tv = -v(out)/v(j)
+  set tvplot = $curplot
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 40 1k 2g
+  let ti = i(vinj)/i(vld)
+  let tl = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
+  let tmag = db(tl)
+  let tph = 180/pi*cph(tl)
+  meas ac ugf when tmag=0 fall=1
+  meas ac phu find tph at=ugf
+  let pm = 180 + phu
+  let dcg = tmag[0]
+  echo "write loop at $cur: dc gain $&dcg dB, crossover $&ugf Hz, phase margin $&pm deg"
+  if pm < pm_min
+    let pm_min = pm
+  end
+end
+echo "write_pm_deg = $&pm_min"
+
+* held overshoot after the sink is removed and after a small step
+alter ichg dc = 0
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 0
+tran 0.5n 4u 0 2n
+meas tran hold_track find v(hold) at=0.99u
+meas tran hold_write find v(hold) at=1.95u
+meas tran hold_end find v(hold) at=3.95u
+meas tran hold_max max v(hold) from=2u to=4u
+meas tran vsh_end find v(vsh) at=3.95u
+let sink_step_mv = (hold_write - hold_track)*1000
+let write_overshoot_mv = abs(hold_end - vsh_end)*1000
+let peak_overshoot_mv = (hold_max - vsh_end)*1000
+echo "sink_step_mv = $&sink_step_mv"
+echo "peak_overshoot_mv = $&peak_overshoot_mv"
+echo "write_overshoot_mv = $&write_overshoot_mv"
+.endc
+.end

@@ -1,0 +1,72 @@
+* Front-end bias
+.subckt bias iref vbn vbp vbl vcsa_ref vgf vgz vdd vss
+
+* reference unit
+xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the vbn unit itself, gm/ID 17
+xrbn iref vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=271 $ 2 MOhm, carries no DC current
+xcvbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7 pF, 5 us, settles within the reset
+
+* vbp unit
+* Nine vbn units, three strings of three in series, act as one unit with nine times the gate area.
+* Every vbp copy carries this device's 1/f noise, so the area is worth it.
+xmn1a0 vbp vbn vbp_s0a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1a1 vbp_s0a vbn vbp_s0b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1a2 vbp_s0b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1b0 vbp vbn vbp_s1a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1b1 vbp_s1a vbn vbp_s1b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1b2 vbp_s1b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1c0 vbp vbn vbp_s2a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1c1 vbp_s2a vbn vbp_s2b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1c2 vbp_s2b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the vbp unit itself, gm/ID 14
+xcvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.6 pF
+
+* charge amplifier input replica
+xmn2 vcsa_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two vbn units, 2 uA
+xmp2 vcsa_ref vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38 $ input device density, gm/ID 16
+xcref vdd vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9 pF
+
+* picoampere reference
+xmp3 pico vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 43 nA, gm/ID 8
+xmn3 pico pico vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ deep weak inversion, gm/ID 26, so xmn4 and xmn5 scale by W/L
+
+* reset gate biases
+* Each replica is seven copies of Mf fed with seven times the current that gives Mf 2 GOhm at zero drain
+* voltage. The gate capacitors return to vcsa_ref, so the supply ramp leaves Mf and Mz nearly off and
+* the replicas pull the gates down over a few milliseconds. A weak Mz keeps the baseline within 2 mV
+* from the end of the reset, while the reset switch in the charge amplifier clears Cf.
+xmn4 vgf pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 pA
+xmrf vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=7 $ Mf replica, gm/ID 23
+xcvgf vgf vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+xmn5 vgz pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 pA
+xmrz vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=7 $ Mf replica, gm/ID 23
+xcvgz vgz vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, holds vgz against the output swing on the gates of Mz
+
+* baseline reference
+* VBL is one NMOS gate-source voltage at a low gm/ID, so it stays 0.2 V above the vbn unit's gate
+* voltage at every corner, and every NMOS pair that sees VBL - 0.05 V keeps its tail in saturation.
+xmp6 blref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit
+xmn6 blref blref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 6
+xcbl vss blref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.7 pF
+
+* baseline buffer
+xbuffer blref vbl vbl vbn vdd vss vbl_buffer
+
+.ends bias
+
+.subckt vbl_buffer inp inn out vbn vdd vss
+
+* input stage
+xmn7 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two vbn units, 2 uA
+xmn8 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 22, lvt for tail headroom at ss_cold
+xmn9 d2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 22
+xmp10 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbp unit density
+xmp11 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbp unit density
+
+* output stage
+xmp12 out d2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ five loads, no systematic offset, gm/ID 13
+xmn13 out vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ five vbn units, sinks 3 uA with margin
+xrz d2 comp vss sky130_fd_pr__res_high_po_0p35 l=40 $ 40 kOhm, moves the Miller zero into the left half-plane
+xcc comp out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF Miller capacitor
+
+.ends vbl_buffer

@@ -1,0 +1,53 @@
+* Charge amplifier
+.subckt csa in vcsa vgf vbn vbp rst vdd vss
+
+* amplifier
+xamp in vcsa vbn vbp vdd vss csa_amp
+
+* feedback
+* Mf is an lvt device because a pfet_01v8 reset would need its gate below vss at ss_cold, where the
+* input sits at 0.54 V. Its well is on the output, which follows the input at DC, so the well capacitance
+* loads the output and not the input.
+xcf in vcsa sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cf 50 fF, the unit cell of Cz and C1
+xmf vcsa vgf in vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf, 1.7 GOhm at tt, long for the least current at ff_hot
+
+* reset
+* While rst is high the switch shorts Cf, so the charge that the supply ramp leaves on Cf is cleared in
+* microseconds rather than through Mf. The gate falls through 1 us, so the channel charge leaves through
+* the closed switch and not into the input.
+xrrst rst rstgate vss sky130_fd_pr__res_xhigh_po_0p35 l=271 $ 2 MOhm
+xcrst vss rstgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 pF, 1 us
+xmrst vcsa rstgate in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small for little charge and leakage at the input
+
+.ends csa
+
+.subckt csa_amp in vcsa vbn vbp vdd vss
+
+* input device
+xm1 fold in vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/ID 16.5 at 22 uA, Cgg 170 fF against the 200 fF detector
+
+* folding node
+* A poly resistor, not a mirror, sinks the fold current, so no bias noise is multiplied onto the input.
+xrs fold vss vss sky130_fd_pr__res_high_po_1p41 l=35 $ 8.3 kOhm, 30 uA at 0.25 V
+xm3 vcsa casgate fold vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8.5 uA, gm/ID 20
+
+* degenerated cascode load
+xrd vdd loadsrc vss sky130_fd_pr__res_high_po_0p35 l=30 $ 30 kOhm, 0.3 V
+xm4 load loadgate loadsrc vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 7.5, lvt for gate headroom at ss_cold
+xm5 vcsa loadgate load vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ self-cascode, gm/ID 17, leaves 0.29 V across xm4
+
+* load reference
+xrd2 vdd refsrc vss sky130_fd_pr__res_xhigh_po_0p35 l=40.7 $ 300 kOhm, ten times xrd
+xm6 refgate refgate refsrc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ xm4 / 10
+xm7 refgate vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit
+xr3 refgate loadgate vss sky130_fd_pr__res_xhigh_po_0p35 l=271 $ 2 MOhm
+xc3 vdd loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 pF, 8 us
+
+* cascode bias
+xm9 casbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit
+xm8 casbias casbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 5, puts the folding node at 0.25 V
+xr2 casbias casgate vss sky130_fd_pr__res_xhigh_po_0p35 l=67.9 $ 500 kOhm
+xc2a vss casgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 pF
+xc2b vss casgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 pF, 6 us, the gate sees only 8 kOhm of degeneration
+
+.ends csa_amp

@@ -1,0 +1,96 @@
+* Pole-zero network and CR-RC2 shaper
+.subckt shaper vcsa vcsa_ref vgz blh vsh vbl vbn vbp vdd vss
+
+* pole-zero network
+xcz0 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz1 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz2 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz3 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz4 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz5 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz6 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz7 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz8 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz9 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz10 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz11 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz12 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz13 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz14 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz15 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz16 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz17 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz18 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xcz19 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xmz vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=20 $ Mz, twenty copies of Mf
+
+* differentiator
+* R1 is shorter than the 0.5 us plan. A short tau_d against longer integrators makes the peak
+* factor follow the MIM corner more closely, which cancels more of the 1/Cf spread.
+xr1 blh s1 vss sky130_fd_pr__res_xhigh_po_0p35 l=244.1 $ R1 1.8 MOhm, tau_d 0.36 us
+xc1a blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
+xc1b blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
+xc1c blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
+xc1d blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
+xamp1 reference blh s1 vbp vdd vss shaper_amp1
+
+* stage 1 reference filter
+* The reference arm of stage 2 draws signal current from vcsa_ref, which would feed back into stage 1
+* through its reference input. Stage 1 takes its reference through this low-pass instead.
+xrf vcsa_ref reference vss sky130_fd_pr__res_xhigh_po_0p35 l=67.9 $ 500 kOhm, 5 us with 10 pF
+xcf1 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF, lvt stays inverted at 0.52 V
+xcf2 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF
+xcf3 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF
+xcf4 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF
+
+* integrators, signal arm
+* Two RC sections on grounded MOS capacitors. The second section has ten times the impedance of the
+* first, so the two poles stay within a factor of two of each other.
+xr2a s1 mid vss sky130_fd_pr__res_xhigh_po_0p35 l=6.23 $ 45.5 kOhm
+xca1 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF, lvt stays inverted at 0.52 V
+xca2 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF
+xca3 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF
+xca4 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF
+xr2b mid plus vss sky130_fd_pr__res_xhigh_po_0p35 l=61.7 $ 454.5 kOhm, R2 in all 500 kOhm
+xcb vdd plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=9.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.65 pF
+xr3a plus vbl vss sky130_fd_pr__res_xhigh_po_0p35 l=458.8 $ R3 3.38 MOhm, sets the gain to 200 mV/fC
+
+* reference arm and feedback
+xr2c vcsa_ref minus vss sky130_fd_pr__res_xhigh_po_0p35 l=67.9 $ R2 500 kOhm
+xr3b minus vsh vss sky130_fd_pr__res_xhigh_po_0p35 l=458.8 $ R3 3.38 MOhm
+xc3 minus vsh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 0.17 us, ends the wideband gain on the noise of R2 and amp2
+xamp2 plus minus vsh vbp vdd vss shaper_amp2
+
+.ends shaper
+
+.subckt shaper_amp1 inp inn out vbp vdd vss
+
+* input pair
+xm1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six vbp units
+xm2 d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 15, lvt for the 0.52 V input at ss_cold
+xm3 d2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 15
+xm4 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 9, large for low 1/f noise
+xm5 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 9
+
+* output stage
+xm6 out d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the load, no systematic offset
+xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six vbp units
+xcc d2 out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
+
+.ends shaper_amp1
+
+.subckt shaper_amp2 inp inn out vbp vdd vss
+
+* input pair
+xm1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four vbp units
+xm2 d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 15, lvt for the 0.55 V input at ss_cold
+xm3 d2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 15
+xm4 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 10, large for low 1/f noise
+xm5 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 10
+
+* output stage
+xm6 out d2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times the load, no systematic offset
+xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight vbp units
+xcc d2 out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
+
+.ends shaper_amp2
