@@ -1,15 +1,16 @@
 locus-peak channel bench
 .include $ROOT/spice/channel.spice
 
-.param t_release=55u clock_cycles=200 t_ramp=535u t_end=620u
+.param t_release=55u clock_cycles=200 t_ramp=1.36m t_end=1.52m
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
 .param ithr_leak=85n ithr_event={40n+ithr_leak} ithr_cal={2u+ithr_leak}
 
 .include $ROOT/bench/fixture.spi
 
-* threshold: 2 uA through calibration, then low for events, then a slow ramp through the baseline
-ithr 0 ithr pwl(0 {ithr_cal} {t_release+16u} {ithr_cal} {t_release+17u} {ithr_event} {t_ramp} {20n+ithr_leak} {t_ramp+80u} {-20n+ithr_leak})
+* threshold: 2 uA through calibration, 40 nA for the events, then down through the baseline at
+* 0.05 mV/us once the baseline holder has had more than five of its slowest time constants
+ithr 0 ithr pwl(0 {ithr_cal} {t_release+16u} {ithr_cal} {t_release+17u} {ithr_event} {t_ramp} {40n+ithr_leak} {t_ramp+160u} {-40n+ithr_leak})
 
 * charge as 10 ns pulses
 iq1 0 in pwl(0 0 74u 0 74.001u 50n 74.01u 50n 74.011u 0)
@@ -23,7 +24,7 @@ vread read_source 0 pwl(0 0 80u 0 80.001u {vdd} 82u {vdd} 82.001u 0 96u 0 96.001
 
 .control
 save v(rst) v(cal_done) v(pdo) v(flag) v(x1.vsh) v(x1.vbl) v(x1.xdisc.thr) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 620u 0 500n
+tran 20n 1.52m 0 500n
 meas tran supply find v(vdd) at=50u
 let half = supply / 2
 meas tran t_rst when v(rst)=$&half fall=1
@@ -33,7 +34,7 @@ meas tran held_b find v(pdo) at=97.9u
 meas tran held_c find v(pdo) at=113.9u
 meas tran held_d find v(pdo) at=129.9u
 meas tran baseline find v(x1.vsh) at=130.5u
-meas tran t_flag when v(flag)=$&half rise=1 td=540u
+meas tran t_flag when v(flag)=$&half rise=1 td=1.36m
 meas tran thr_at_flag find v(x1.xdisc.thr) at=$&t_flag
 meas tran vbl_at_flag find v(x1.vbl) at=$&t_flag
 meas tran trim_word find v(trim4) at=100u

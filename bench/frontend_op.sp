@@ -39,6 +39,12 @@ dhigh_iref iref vdd rail_clamp
 dlow_iref 0 iref rail_clamp
 dhigh_vbn vbn vdd rail_clamp
 dlow_vbn 0 vbn rail_clamp
+dhigh_xbias_nbias xbias.nbias vdd rail_clamp
+dlow_xbias_nbias 0 xbias.nbias rail_clamp
+dhigh_xcsa_delayhalf xcsa.delayhalf vdd rail_clamp
+dlow_xcsa_delayhalf 0 xcsa.delayhalf rail_clamp
+dhigh_xcsa_delayed xcsa.delayed vdd rail_clamp
+dlow_xcsa_delayed 0 xcsa.delayed rail_clamp
 dhigh_vdd_csa vdd_csa vdd rail_clamp
 dlow_vdd_csa 0 vdd_csa rail_clamp
 dhigh_xcsa_xamp_refsrc xcsa.xamp.refsrc vdd rail_clamp

@@ -32,17 +32,35 @@ cload_vsh vsh 0 100f $ estimate of the disc and PD gates, which this bench leave
 .control
 set num_threads=1
 save v(vsh) v(vbl) v(vcsa) v(in) v(vcsa_ref)
-tran 50n 150u
+tran 20n 200u 0 200n
 let baseline = v(vsh) - v(vbl)
 let csa_offset = v(vcsa) - v(vcsa_ref)
+
+* baseline before and after rst falls at 55 us
 meas tran baseline_20us_v find baseline at=20u
-meas tran baseline_55us_v find baseline at=55u
-meas tran baseline_100us_v find baseline at=100u
-meas tran baseline_150us_v find baseline at=149.9u
-meas tran csa_offset_55us_v find csa_offset at=55u
-let b55 = abs(baseline_55us_v) * 1000
-let b100 = abs(baseline_100us_v) * 1000
-echo "baseline_55us_mv = $&b55"
-echo "baseline_100us_mv = $&b100"
+meas tran baseline_55us_v find baseline at=54.9u
+meas tran baseline_r2us_v find baseline at=57u
+meas tran baseline_r4p5us_v find baseline at=59.5u
+meas tran baseline_r15us_v find baseline at=70u
+meas tran baseline_r145us_v find baseline at=199.9u
+meas tran baseline_max_v max baseline from=57u to=70u
+meas tran baseline_min_v min baseline from=57u to=70u
+meas tran csa_offset_55us_v find csa_offset at=54.9u
+
+* report in mV, and the worst distance from the final value from 2 to 15 us after release
+let b55 = baseline_55us_v * 1000
+let b2 = baseline_r2us_v * 1000
+let b4p5 = baseline_r4p5us_v * 1000
+let b15 = baseline_r15us_v * 1000
+let bfinal = baseline_r145us_v * 1000
+let release_step_mv = abs(baseline_r2us_v - baseline_55us_v) * 1000
+let settle_error_mv = max(abs(baseline_max_v - baseline_r145us_v), abs(baseline_min_v - baseline_r145us_v)) * 1000
+echo "baseline_before_release_mv = $&b55"
+echo "baseline_2us_mv = $&b2"
+echo "baseline_4p5us_mv = $&b4p5"
+echo "baseline_15us_mv = $&b15"
+echo "baseline_final_mv = $&bfinal"
+echo "release_step_mv = $&release_step_mv"
+echo "settle_error_mv = $&settle_error_mv"
 .endc
 .end

@@ -20,12 +20,15 @@ ileak 0 in 1p
 xbias iref vbn vbp vbl vcsa_ref vgf vgz vdd 0 bias
 
 * amplifier, its feedback and reset switch copied from the csa cell, and the shaper as its load
-xamp in vcsa vbn vbp vdd 0 csa_amp
+xamp in vcsa vbn vbp 0 vdd vdd 0 csa_amp
 xcf in vcsa_fb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cf 50 fF, the unit cell of Cz and C1
 xmf vcsa_fb vgf in vcsa_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf, 1.7 GOhm at tt, long for the least current at ff_hot
-xrrst rst csa_rstgate 0 sky130_fd_pr__res_xhigh_po_0p35 l=271 $ 2 MOhm
-xcrst 0 csa_rstgate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 pF, 1 us
-xmrst vcsa_fb csa_rstgate in 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small for little charge and leakage at the input
+xrstinvn csa_rstb rst 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrstinvp csa_rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrstbufn csa_rstgate csa_rstb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrstbufp csa_rstgate csa_rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmrst vcsa_fb csa_rstgate in 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmdummy in csa_rstb in 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xshaper vcsa vcsa_ref vgz blh vsh vbl vbn vbp vdd 0 shaper
 
 * Tian probe between the amplifier output and its feedback network
@@ -49,6 +52,8 @@ dhigh_iref iref vdd rail_clamp
 dlow_iref 0 iref rail_clamp
 dhigh_vbn vbn vdd rail_clamp
 dlow_vbn 0 vbn rail_clamp
+dhigh_xbias_nbias xbias.nbias vdd rail_clamp
+dlow_xbias_nbias 0 xbias.nbias rail_clamp
 dhigh_xamp_refsrc xamp.refsrc vdd rail_clamp
 dlow_xamp_refsrc 0 xamp.refsrc rail_clamp
 dhigh_xamp_refgate xamp.refgate vdd rail_clamp

@@ -17,10 +17,13 @@ xbp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 * read phase held by the bench: peak held, guards and pdo driven
 vtrk trk 0 0
 vboost boost 0 0
-vpq pq 0 {vdd}
-vpqb pqb 0 0
-vpqd pqd 0 {vdd}
-vpqdb pqdb 0 0
+vcon con 0 0
+vconb conb 0 {vdd}
+vgsn gsn 0 {vdd}
+vgsnb gsnb 0 0
+vgvs gvs 0 {vdd}
+vfbon fbon 0 {vdd}
+vfbonb fbonb 0 0
 vrden rden 0 {vdd}
 vrdenb rdenb 0 0
 
@@ -37,12 +40,10 @@ xch hold vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 vinj j out dc 0 ac 1
 vld j fb 0
 iinj 0 j dc 0 ac 0
-xcore vsh hold pdo out fb out pk trk boost pq pqb pqd pqdb rden rdenb vbn vbp vdd vss pdcore
+xbias vbn vnl vpl vdd vss pdbias
+xcore vsh hold pdo out fb out pk above trk trk boost 0 gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss pdcore
 cpdo pdo 0 1p
 
-* Gear integration and a tight truncation tolerance: the kit flops have almost no node
-* capacitance, and with larger steps a latch can flip with no input
-.option method=gear trtol=1
 
 .control
 set num_threads=1

@@ -40,15 +40,17 @@ cw_vbl vbl 0 60f $ wire load estimate, VBL to every block
 * gets a parallel 4kT/R current made from a 1 Ohm resistor. DC and transient runs see no change.
 .param rsq_xhigh = {sw_sky130_fd_pr__res_xhigh_po_rs / 0.271152}
 rnoise_xbias_xrbn noise_xbias_xrbn 0 1
-bnoise_xbias_xrbn iref vbn i = v(noise_xbias_xrbn) / sqrt(rsq_xhigh * 270.9408)
+bnoise_xbias_xrbn iref xbias.nbias i = v(noise_xbias_xrbn) / sqrt(rsq_xhigh * 270.9408)
 rnoise_xcsa_xamp_xrd2 noise_xcsa_xamp_xrd2 0 1
 bnoise_xcsa_xamp_xrd2 vdd xcsa.xamp.refsrc i = v(noise_xcsa_xamp_xrd2) / sqrt(rsq_xhigh * 40.6408)
 rnoise_xcsa_xamp_xr3 noise_xcsa_xamp_xr3 0 1
 bnoise_xcsa_xamp_xr3 xcsa.xamp.refgate xcsa.xamp.loadgate i = v(noise_xcsa_xamp_xr3) / sqrt(rsq_xhigh * 270.9408)
 rnoise_xcsa_xamp_xr2 noise_xcsa_xamp_xr2 0 1
 bnoise_xcsa_xamp_xr2 xcsa.xamp.casbias xcsa.xamp.casgate i = v(noise_xcsa_xamp_xr2) / sqrt(rsq_xhigh * 67.8408)
-rnoise_xcsa_xrrst noise_xcsa_xrrst 0 1
-bnoise_xcsa_xrrst rst xcsa.rstgate i = v(noise_xcsa_xrrst) / sqrt(rsq_xhigh * 270.9408)
+rnoise_xcsa_xrdelay1 noise_xcsa_xrdelay1 0 1
+bnoise_xcsa_xrdelay1 rst xcsa.delayhalf i = v(noise_xcsa_xrdelay1) / sqrt(rsq_xhigh * 812.9408)
+rnoise_xcsa_xrdelay2 noise_xcsa_xrdelay2 0 1
+bnoise_xcsa_xrdelay2 xcsa.delayhalf xcsa.delayed i = v(noise_xcsa_xrdelay2) / sqrt(rsq_xhigh * 812.9408)
 rnoise_xshaper_xr1 noise_xshaper_xr1 0 1
 bnoise_xshaper_xr1 blh xshaper.s1 i = v(noise_xshaper_xr1) / sqrt(rsq_xhigh * 244.0408)
 rnoise_xshaper_xrf noise_xshaper_xrf 0 1
@@ -76,6 +78,12 @@ dhigh_iref iref vdd rail_clamp
 dlow_iref 0 iref rail_clamp
 dhigh_vbn vbn vdd rail_clamp
 dlow_vbn 0 vbn rail_clamp
+dhigh_xbias_nbias xbias.nbias vdd rail_clamp
+dlow_xbias_nbias 0 xbias.nbias rail_clamp
+dhigh_xcsa_delayhalf xcsa.delayhalf vdd rail_clamp
+dlow_xcsa_delayhalf 0 xcsa.delayhalf rail_clamp
+dhigh_xcsa_delayed xcsa.delayed vdd rail_clamp
+dlow_xcsa_delayed 0 xcsa.delayed rail_clamp
 dhigh_xcsa_xamp_refsrc xcsa.xamp.refsrc vdd rail_clamp
 dlow_xcsa_xamp_refsrc 0 xcsa.xamp.refsrc rail_clamp
 dhigh_xcsa_xamp_refgate xcsa.xamp.refgate vdd rail_clamp

@@ -50,9 +50,6 @@ rread reads read 50
 xpd vsh flag cal_done read rst pdo vbl vbn vbp vdd vss peakdet
 cpdo pdo 0 1p
 
-* Gear integration and a tight truncation tolerance: the kit flops have almost no node
-* capacitance, and with larger steps a latch can flip with no input
-.option method=gear trtol=1
 
 .control
 set num_threads=1

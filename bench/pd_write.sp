@@ -19,10 +19,13 @@ xbp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 * the transient tracks from 0.1 us to 1 us, then writes
 vtrk trk 0 pwl(0 0 0.1u 0 0.101u {vdd} 1u {vdd} 1.001u 0)
 vboost boost 0 0
-vpq pq 0 0
-vpqb pqb 0 {vdd}
-vpqd pqd 0 0
-vpqdb pqdb 0 {vdd}
+vcon con 0 {vdd}
+vconb conb 0 0
+vgsn gsn 0 0
+vgsnb gsnb 0 {vdd}
+vgvs gvs 0 0
+vfbon fbon 0 0
+vfbonb fbonb 0 {vdd}
 vrden rden 0 0
 vrdenb rdenb 0 {vdd}
 
@@ -37,13 +40,11 @@ ichg hold 0 1u
 vinj j out dc 0 ac 1
 vld j drv 0
 iinj 0 j dc 0 ac 0
-xcore vsh hold pdo out out drv pk trk boost pq pqb pqd pqdb rden rdenb vbn vbp vdd vss pdcore
+xbias vbn vnl vpl vdd vss pdbias
+xcore vsh hold pdo out out drv pk above trk trk boost 0 gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss pdcore
 xch hold vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 cpdo pdo 0 1p
 
-* Gear integration and a tight truncation tolerance: the kit flops have almost no node
-* capacitance, and with larger steps a latch can flip with no input
-.option method=gear trtol=1
 
 .control
 set num_threads=1

@@ -179,3 +179,49 @@ Calibration ran in 9 us instead of 14.5 us
    analog solver stepped through in two steps reached Icarus as 0 to x and then x to 1, two
    rising edges, so the counters ran up to twice as fast.
    Fix: both thresholds of the input bridge are at half the supply, so there is no unknown band.
+
+Integration of the whole channel
+--------------------------------
+
+Reset release disturbed the first trim decisions
+   Symptom: vsh fell to 30 mV below VBL when rst fell and needed about 8 us to settle, while the
+   logic decides its first bit 4.5 us after release (channel bench, tt).
+   Cause: charge injection of the switch that shorts Cf while rst is high.
+   Fix: a half-width dummy switch on the input, driven by the inverted rst, with 1 ns gate edges.
+   The baseline is now within 1.9 mV (tt), 3.3 mV (ss_cold) and 4.2 mV (ff_hot) of its pre-release
+   level 2 us after release (frontend_startup, schematic). A dummy of equal width cancelled at tt
+   only, because it has two overlaps against the switch's one, and a slower gate edge left more
+   charge on the input.
+
+Reset release of Cf by a one-shot
+   Symptom: releasing the Cf switch 12 us after rst rose left the CSA output at 0.52 V instead of
+   0.82 V.
+   Cause: the input level was still settling, and once Cf floats that drift appears about nine
+   times larger at the output.
+   Fix: Cf is released when rst falls. A one-shot now only bypasses the load-gate and cascode-gate
+   filters for the first 30 us of every reset. Its delay capacitor is a PMOS in accumulation,
+   because an NMOS has almost no capacitance below threshold.
+
+Bias lines moved while flag was high
+   Symptom: VBL fell by about 6 mV and recovered over about 5 us each time flag was high, and the
+   channel read 163 mV/fC on a 0.5 fC event and 190 mV/fC on a 1.5 fC event (channel bench, tt).
+   Cause: vbn was filtered through 2 MOhm and 3.3 pF, so charge that the peak detector's switched
+   devices coupled into the shared bias lines moved every block's bias, the VBL reference among
+   them, for microseconds.
+   Fix: the VBL reference, its buffer and the replicas run on private bias copies, and the shared
+   vbn and vbp are separate diodes with 5.4 and 5.6 pF of decoupling. 100 fC injected in 10 ns into
+   vbn or vbp now moves VBL by at most 0.14 mV (bias_kick, three corners). The peak detector takes
+   its bias through one mirror device into a local diode. The front end then reads 194 mV/fC from
+   0.05 to 1.5 fC in the whole channel at tt.
+
+Faster bias filters cost noise
+   Symptom: ENC rose from 63 e to 72 e at tt.
+   Cause: the load and cascode gate filters had been shortened to settle faster after reset.
+   Fix: the filters keep their time constants and are bypassed only during the first 30 us of a
+   reset.
+
+Benches that instantiate inner amplifiers
+   Symptom: a change of the stage 1 Miller capacitor showed no effect in a loop bench.
+   Cause: a deck that instantiates ``csa_amp`` or ``shaper_amp1`` directly reads them from the
+   repository's files, not from the configured schematic.
+   Fix: such changes are verified in the repository copy of the cell.

@@ -2,32 +2,59 @@
 .subckt bias iref vbn vbp vbl vcsa_ref vgf vgz vdd vss
 
 * reference unit
+* The baseline reference, its buffer and the replicas run on private copies of the biases (nbias and
+* pbias). The shared lines vbn and vbp are separate diodes fed from these copies through drains, so
+* charge that another block puts on a shared line does not reach VBL.
 xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the vbn unit itself, gm/ID 17
-xrbn iref vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=271 $ 2 MOhm, carries no DC current
-xcvbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7 pF, 5 us, settles within the reset
+xrbn iref nbias vss sky130_fd_pr__res_xhigh_po_0p35 l=271 $ 2 MOhm, carries no DC current
+xcnbias vss nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7 pF, 5 us, settles within the reset
 
-* vbp unit
+* pbias unit
 * Nine vbn units, three strings of three in series, act as one unit with nine times the gate area.
-* Every vbp copy carries this device's 1/f noise, so the area is worth it.
-xmn1a0 vbp vbn vbp_s0a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn1a1 vbp_s0a vbn vbp_s0b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn1a2 vbp_s0b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn1b0 vbp vbn vbp_s1a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn1b1 vbp_s1a vbn vbp_s1b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn1b2 vbp_s1b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn1c0 vbp vbn vbp_s2a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn1c1 vbp_s2a vbn vbp_s2b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn1c2 vbp_s2b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the vbp unit itself, gm/ID 14
-xcvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.6 pF
+* Every pbias copy carries this device's 1/f noise, so the area is worth it.
+xmn1a0 pbias nbias vbp_s0a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbn unit, gate area for 1/f noise
+xmn1a1 vbp_s0a nbias vbp_s0b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1a2 vbp_s0b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1b0 pbias nbias vbp_s1a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1b1 vbp_s1a nbias vbp_s1b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1b2 vbp_s1b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1c0 pbias nbias vbp_s2a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1c1 vbp_s2a nbias vbp_s2b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1c2 vbp_s2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the vbp unit itself, gm/ID 14
+xcpbias vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.6 pF
+
+* vbn line
+* Each shared line is a diode with its own decoupling, so 100 fC moves it by about 18 mV for a few
+* hundred nanoseconds and leaves the private copies alone.
+xmnfeed feed nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two vbn units
+xmpfeed feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same size as xmpvbn, so vbn gets exactly two units
+xcfeed vdd feed vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.6 pF
+xmpvbn vbn feed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two vbp units
+xmnvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two vbn units, gm/ID 17
+xcvbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 5.4 pF, 0.15 us with the diode
+
+* vbp line
+* The line repeats the pbias string, so vbp and pbias sit at the same voltage.
+xmnvbpa0 vbp nbias line_s0a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nine units as in the pbias string
+xmnvbpa1 line_s0a nbias line_s0b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnvbpa2 line_s0b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnvbpb0 vbp nbias line_s1a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnvbpb1 line_s1a nbias line_s1b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnvbpb2 line_s1b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnvbpc0 vbp nbias line_s2a vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnvbpc1 line_s2a nbias line_s2b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnvbpc2 line_s2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one vbp unit, gm/ID 14
+xcvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 5.6 pF, 0.4 us with the diode
 
 * charge amplifier input replica
-xmn2 vcsa_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two vbn units, 2 uA
+xmn2 vcsa_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two vbn units, 2 uA
 xmp2 vcsa_ref vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38 $ input device density, gm/ID 16
 xcref vdd vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9 pF
 
 * picoampere reference
-xmp3 pico vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 43 nA, gm/ID 8
+xmp3 pico pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 43 nA, gm/ID 8
 xmn3 pico pico vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ deep weak inversion, gm/ID 26, so xmn4 and xmn5 scale by W/L
 
 * reset gate biases
@@ -45,12 +72,12 @@ xcvgz vgz vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, holds vgz ag
 * baseline reference
 * VBL is one NMOS gate-source voltage at a low gm/ID, so it stays 0.2 V above the vbn unit's gate
 * voltage at every corner, and every NMOS pair that sees VBL - 0.05 V keeps its tail in saturation.
-xmp6 blref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit
+xmp6 blref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit
 xmn6 blref blref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 6
 xcbl vss blref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.7 pF
 
 * baseline buffer
-xbuffer blref vbl vbl vbn vdd vss vbl_buffer
+xbuffer blref vbl vbl nbias vdd vss vbl_buffer
 
 .ends bias
 

@@ -2,7 +2,7 @@
 .subckt csa in vcsa vgf vbn vbp rst vdd vss
 
 * amplifier
-xamp in vcsa vbn vbp vdd vss csa_amp
+xamp in vcsa vbn vbp settle settleb vdd vss csa_amp
 
 * feedback
 * Mf is an lvt device because a pfet_01v8 reset would need its gate below vss at ss_cold, where the
@@ -13,15 +13,35 @@ xmf vcsa vgf in vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=
 
 * reset
 * While rst is high the switch shorts Cf, so the charge that the supply ramp leaves on Cf is cleared in
-* microseconds rather than through Mf. The gate falls through 1 us, so the channel charge leaves through
-* the closed switch and not into the input.
-xrrst rst rstgate vss sky130_fd_pr__res_xhigh_po_0p35 l=271 $ 2 MOhm
-xcrst vss rstgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 pF, 1 us
-xmrst vcsa rstgate in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small for little charge and leakage at the input
+* microseconds rather than through Mf. Both gates switch within a nanosecond, so the switch leaves about
+* half of its channel charge on the input, and the half-width dummy, which turns on as the switch turns
+* off, takes it back together with the overlap charge. The dummy length is set by the start-up bench.
+xrstinvn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xrstinvp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+xrstbufn rstgate rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same edge as the dummy gate
+xrstbufp rstgate rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same edge as the dummy gate
+xmrst vcsa rstgate in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ short for little channel charge, twice the dummy width
+xmdummy in rstb in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ source and drain on the input, cancels within 0.3 mV of vcsa at tt
+
+* settling pulse
+* The load and cascode gate filters of the amplifier take tens of microseconds to settle after the
+* supply ramp, and the input level drifts with them, nine times larger at vcsa once Cf is released.
+* Their resistors are bypassed for the first 30 us or so of every reset (until 36 to 37 us after the
+* start of the supply ramp at the three corners), well before rst may fall. The cascode gate needs a
+* transmission gate, because at ss_cold an NMOS alone barely conducts at 0.96 V.
+xrdelay1 rst delayhalf vss sky130_fd_pr__res_xhigh_po_0p35 l=813 $ 6 MOhm
+xrdelay2 delayhalf delayed vss sky130_fd_pr__res_xhigh_po_0p35 l=813 $ 6 MOhm
+xcdelay vss delayed vss vss sky130_fd_pr__pfet_01v8 w=34 l=20 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ 4.2 pF, 50 us, accumulation so that it holds its value from 0 V
+xnorp1 norstack rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up, trip point near mid-supply
+xnorp2 settle delayed norstack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up
+xnorn1 settle rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak and long, little crossover current on the slow input
+xnorn2 settle delayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak and long
+xsetinvn settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crossover current on the slow input
+xsetinvp settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long
 
 .ends csa
 
-.subckt csa_amp in vcsa vbn vbp vdd vss
+.subckt csa_amp in vcsa vbn vbp settle settleb vdd vss
 
 * input device
 xm1 fold in vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/ID 16.5 at 22 uA, Cgg 170 fF against the 200 fF detector
@@ -42,6 +62,7 @@ xm6 refgate refgate refsrc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.
 xm7 refgate vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit
 xr3 refgate loadgate vss sky130_fd_pr__res_xhigh_po_0p35 l=271 $ 2 MOhm
 xc3 vdd loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 pF, 8 us
+xs3 refgate settle loadgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass while settle is high
 
 * cascode bias
 xm9 casbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit
@@ -49,5 +70,7 @@ xm8 casbias casbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 p
 xr2 casbias casgate vss sky130_fd_pr__res_xhigh_po_0p35 l=67.9 $ 500 kOhm
 xc2a vss casgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 pF
 xc2b vss casgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 pF, 6 us, the gate sees only 8 kOhm of degeneration
+xs2 casbias settle casgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass while settle is high
+xs2p casbias settleb casgate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ completes the bypass at ss_cold
 
 .ends csa_amp

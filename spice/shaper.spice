@@ -75,7 +75,7 @@ xm5 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.
 * output stage
 xm6 out d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the load, no systematic offset
 xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six vbp units
-xcc d2 out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
+xcc d2 out sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1 $ 0.21 pF, a larger one lowers the phase margin of the stage 1 loop
 
 .ends shaper_amp1
 
