@@ -4,11 +4,11 @@ locus-peak channel bench
 .param t_release=55u clock_cycles=200 t_ramp=1.36m t_end=1.52m
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
-.param ithr_leak=85n ithr_event={40n+ithr_leak} ithr_cal={2u+ithr_leak}
+.param ithr_leak=85n ithr_event={50n+ithr_leak} ithr_cal={2u+ithr_leak}
 
 .include $ROOT/bench/fixture.spi
 
-* threshold: 2 uA through calibration, 40 nA for the events, then down through the baseline at
+* threshold: 2 uA through calibration, 50 nA for the events, then down through the baseline at
 * 0.05 mV/us once the baseline holder has had more than five of its slowest time constants
 ithr 0 ithr pwl(0 {ithr_cal} {t_release+16u} {ithr_cal} {t_release+17u} {ithr_event} {t_ramp} {40n+ithr_leak} {t_ramp+160u} {-40n+ithr_leak})
 
@@ -24,7 +24,7 @@ vread read_source 0 pwl(0 0 80u 0 80.001u {vdd} 82u {vdd} 82.001u 0 96u 0 96.001
 
 .control
 save v(rst) v(cal_done) v(pdo) v(flag) v(x1.vsh) v(x1.vbl) v(x1.xdisc.thr) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 1.52m 0 500n
+tran 20n 1.52m 0 500n uic
 meas tran supply find v(vdd) at=50u
 let half = supply / 2
 meas tran t_rst when v(rst)=$&half fall=1

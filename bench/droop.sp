@@ -4,7 +4,7 @@ locus-peak hold droop
 .param t_release=55u clock_cycles=200
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
-.param ithr_leak=85n ithr_event={40n+ithr_leak} ithr_cal={2u+ithr_leak}
+.param ithr_leak=85n ithr_event={50n+ithr_leak} ithr_cal={2u+ithr_leak}
 
 .include $ROOT/bench/fixture.spi
 
@@ -18,7 +18,7 @@ vread read_source 0 pwl(0 0 98u 0 98.001u {vdd} 100u {vdd} 100.001u 0)
 
 .control
 save v(x1.xpd.hold) v(x1.vsh) v(vdd)
-tran 20n 128u 0 500n
+tran 20n 128u 0 500n uic
 meas tran peak_small_at max_at v(x1.vsh) from=74u to=80u
 meas tran peak_large_at max_at v(x1.vsh) from=104u to=110u
 let small_start = peak_small_at + 1u

@@ -5,7 +5,7 @@ locus-peak held peak against the shaper peak
 .param t_release=55u clock_cycles=200
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
-.param ithr_leak=85n ithr_event={40n+ithr_leak} ithr_cal={2u+ithr_leak}
+.param ithr_leak=85n ithr_event={50n+ithr_leak} ithr_cal={2u+ithr_leak}
 
 .include $ROOT/bench/fixture.spi
 
@@ -18,7 +18,7 @@ vread read_source 0 pwl(0 0 80u 0 80.001u {vdd} 82u {vdd})
 
 .control
 save v(pdo) v(x1.vsh) v(cal_done) v(vdd)
-tran 20n 82u 0 500n
+tran 20n 82u 0 500n uic
 meas tran shaper_peak max v(x1.vsh) from=74u to=80u
 meas tran held find v(pdo) at=81.9u
 let error_mv = abs(held - shaper_peak) * 1000

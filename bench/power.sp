@@ -4,7 +4,7 @@ locus-peak idle power after calibration
 .param t_release=55u clock_cycles=400
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
-.param ithr_leak=85n ithr_event={40n+ithr_leak} ithr_cal={2u+ithr_leak}
+.param ithr_leak=85n ithr_event={50n+ithr_leak} ithr_cal={2u+ithr_leak}
 
 .include $ROOT/bench/fixture.spi
 
@@ -14,7 +14,7 @@ vread read_source 0 0
 
 .control
 save v(cal_done) i(vsupply) v(vdd)
-tran 20n 86u 0 500n
+tran 20n 86u 0 500n uic
 meas tran supply find v(vdd) at=50u
 let half = supply / 2
 meas tran t_done when v(cal_done)=$&half rise=1

@@ -225,3 +225,79 @@ Benches that instantiate inner amplifiers
    Cause: a deck that instantiates ``csa_amp`` or ``shaper_amp1`` directly reads them from the
    repository's files, not from the configured schematic.
    Fix: such changes are verified in the repository copy of the cell.
+
+Peak detector
+-------------
+
+Write started at the flag edge
+   Symptom: the phase latch set at the flag edge instead of after the peak.
+   Cause: a 2.3/2.5 mirror ratio meant as an offset was cancelled by drain-voltage effects, so
+   the detector sat high at balance.
+   Fix: the peak is detected on the amplifier's first-stage output, which shares the amplifier's
+   own offset. A separate comparator, tried in between, failed in 9 of 10 mismatch samples because
+   its trip point added its own offset.
+
+Ringing of the write loop
+   Symptom: ±6 mV ringing and 9 to 20 degrees of margin.
+   Cause: the Miller integrator and Chold formed a double integrator.
+   Fix: a 110 fF capacitor in series with 700 kOhm gives a zero in the forward path. A resistor in
+   series with Chold was rejected because it costs (tau/tp)² of the peak.
+
+Parasitics of a long poly resistor
+   Symptom: negative margin at a 1 uA charging current, with complex poles near 25 MHz.
+   Cause: about 60 fF at each end of a 1 MOhm res_high_po and a large output gate on the first
+   stage.
+   Fix: the output transistor at L = 0.5 um, 700 kOhm of compensation and 200 kOhm of degeneration.
+
+Sink removal kicked the hold
+   Symptom: +9.6 mV held on 10 mV pulses.
+   Cause: a 0.5 uA sink was removed while the loop still drove it.
+   Fix: a 20 nA removable sink and a boost sink that acts only while Chold is above the input.
+
+Charge dump at latch set
+   Symptom: Chold jumped 5 mV when the latch set.
+   Cause: the amplifier was reconfigured while the charging path was still on.
+   Fix: the reconfiguration waits for the charging path to turn off.
+
+Leaky lvt guard switch
+   Symptom: Chold crept up 3 mV at ff_hot.
+   Cause: the railed output leaked into the charging path's middle node through an lvt guard.
+   Fix: regular-threshold guards at L = 0.5 um.
+
+Flip-flops changed state in simulation
+   Symptom: with trapezoidal integration and 20 to 100 ns steps, the peak latch set with no input
+   and all latches cleared at once.
+   Cause: the kit flip-flops carry no junction areas, and a cross-coupled latch can settle in the
+   other state after one large Newton step.
+   Fix: the peak detector's own reset-dominant latches hold their state on 76 fF with a 60 nA
+   keeper and have junction areas on every device. pd_cases passes with largest steps from 5 ns
+   to 500 ns.
+
+Phase changes kicked the shaper output
+   Symptom: in the whole channel, read falling kicked vsh by +7.7 mV and cal_done rising by
+   +6.7 mV, which fired the discriminator at a 4 mV threshold. The PD took the flag edge as an
+   event, latched on the baseline and refused the next events (channel bench, tt).
+   Cause: the amplifier's inverting input, charged to the hold voltage, was switched back onto
+   vsh.
+   Fix: after a read the buffer first brings Chold down to about 25 mV above vsh, then a PMOS whose
+   gate ramps over 1.2 us reconnects the input to vsh, so the remaining charge arrives as a small
+   current. A flag edge is taken only after flag has been low with the PD back in tracking. The
+   kicks in pd_cases are 0.23 mV (tt) and 0.47 mV (ff_hot) at most, with a 5 kOhm and 100 fF source.
+
+Shaper output at -0.9 V from the first time point
+   Symptom: in one whole-channel run at tt, vsh sat at -0.903 V for the whole run while every
+   other node behaved.
+   Cause: the operating point at t = 0, with the supply still at 0 V, landed on a false solution
+   of the res_xhigh_po model, which the transient then kept.
+   Fix: the whole-channel benches start with ``uic`` from all nodes at 0 V, which is the true
+   state before the supply ramp, and let the ramp bring every node and latch up.
+
+Flag chattered on the shaper's tail at ff_hot
+   Symptom: after the 1.5 fC event at ff_hot, flag toggled many times and the peak detector armed
+   on a tail that sat 2.9 mV above VBL, so the next 0.05 fC event was read 35 mV high (channel
+   bench, ff_hot).
+   Cause: the event threshold of 40 nA gives only 3 mV on the low-resistance Rth, less than the
+   shaper's tail after a large event.
+   Fix: the benches set 50 nA, which gives about 5 mV at tt, 6.5 mV at ss_cold and 3.7 mV at
+   ff_hot against a 0.05 fC signal of 8.9 to 11 mV. The tail itself, a pole-zero residue of about
+   1%, is not yet reduced.
