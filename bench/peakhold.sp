@@ -5,7 +5,7 @@ locus-peak held peak against the shaper peak
 .param t_release=55u clock_cycles=200
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
-.param ithr_leak=85n ithr_event={50n+ithr_leak} ithr_cal={2u+ithr_leak}
+.param ithr_leak=85n ithr_event={40n+ithr_leak} ithr_cal={2u+ithr_leak}
 
 .include $ROOT/bench/fixture.spi
 
@@ -15,6 +15,13 @@ ithr 0 ithr pwl(0 {ithr_cal} {t_release+16u} {ithr_cal} {t_release+17u} {ithr_ev
 * one event right after calibration, no read before it
 iq 0 in pwl(0 0 74u 0 74.001u {qin*100n} 74.01u {qin*100n} 74.011u 0)
 vread read_source 0 pwl(0 0 80u 0 80.001u {vdd} 82u {vdd})
+
+* time grid around the peak
+* A breakpoint every 10 ns from 74.5 us to 78.5 us keeps the shaper's peak within 0.1 mV of its
+* true value. With only the 500 ns largest step the points near the peak can be 100 ns apart, which
+* reads a 400 mV peak up to about 4 mV low.
+vgrid grid 0 pulse(0 1 74.5u 10n 10n 0 20n 200)
+rgrid grid 0 1meg
 
 .control
 save v(pdo) v(x1.vsh) v(cal_done) v(vdd)
