@@ -20,7 +20,7 @@ vread read_source 0 pwl(0 0 80u 0 80.001u {vdd} 82u {vdd})
 * A breakpoint every 10 ns from 74.5 us to 78.5 us keeps the shaper's peak within 0.1 mV of its
 * true value. With only the 500 ns largest step the points near the peak can be 100 ns apart, which
 * reads a 400 mV peak up to about 4 mV low.
-vgrid grid 0 pulse(0 1 74.5u 10n 10n 0 20n 200)
+vgrid grid 0 pulse(0 1 74.5u 9n 9n 1n 20n 200)
 rgrid grid 0 1meg
 
 .control

@@ -301,3 +301,28 @@ Flag chattered on the shaper's tail at ff_hot
    Fix: the benches set 50 nA, which gives about 5 mV at tt, 6.5 mV at ss_cold and 3.7 mV at
    ff_hot against a 0.05 fC signal of 8.9 to 11 mV. The tail itself, a pole-zero residue of about
    1%, is not yet reduced.
+
+Threshold ramp found no flag edge
+   Symptom: in the first whole run the channel bench found no rising flag edge while ithr ramped
+   from +4 mV to -4 mV after 1.36 ms, at all three corners, so no threshold error was printed and
+   the run was void.
+   Cause: the baseline was not where the calibration had seen it. At tt the baseline sat about
+   5 mV below VBL in the BLH's fast mode and moves towards VBL in its slow mode, which is the
+   error that the threshold measurement exists to catch, and it was larger than the ramp.
+   Fix: the ramp now runs from +10 mV to -10 mV at 0.05 mV/us, so the edge is found and the error
+   printed, and the gain and calibration time are printed before the threshold part.
+
+Shaper peak read low between time points
+   Symptom: the held peak of a 2 fC event read 5.4 mV above the shaper's peak at tt and 8.1 mV at
+   ff_hot in peakhold, against 3.1 mV and 3.6 mV for the detector alone.
+   Cause: with only the 500 ns largest step the time points near the peak can be 100 ns apart,
+   which reads a 400 mV peak up to about 4 mV low.
+   Fix: peakhold adds a breakpoint every 10 ns from 74.5 us to 78.5 us.
+
+Small events missed at ss_cold
+   Symptom: a 0.05 fC event right after calibration did not fire the discriminator at ss_cold with
+   a 50 nA threshold (peakhold).
+   Cause: 50 nA gives 6.5 mV on the high-resistance Rth against a signal of 8.7 mV, with the
+   baseline still moving after cal_done.
+   Fix: peakhold, which has one event and no tail, uses 40 nA. The channel bench keeps 50 nA for
+   its event train, where the tail of a large event matters more.
