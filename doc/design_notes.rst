@@ -298,7 +298,7 @@ Flag chattered on the shaper's tail at ff_hot
    bench, ff_hot).
    Cause: the event threshold of 40 nA gives only 3 mV on the low-resistance Rth, less than the
    shaper's tail after a large event.
-   Fix: the benches set 50 nA, which gives about 5 mV at tt, 6.5 mV at ss_cold and 3.7 mV at
+   Fix: the channel bench sets 50 nA, which gives about 5 mV at tt, 6.5 mV at ss_cold and 3.7 mV at
    ff_hot against a 0.05 fC signal of 8.9 to 11 mV. The tail itself, a pole-zero residue of about
    1%, is not yet reduced.
 
@@ -312,17 +312,28 @@ Threshold ramp found no flag edge
    Fix: the ramp now runs from +10 mV to -10 mV at 0.05 mV/us, so the edge is found and the error
    printed, and the gain and calibration time are printed before the threshold part.
 
-Shaper peak read low between time points
+Held peak of a 2 fC event too high in the whole channel
    Symptom: the held peak of a 2 fC event read 5.4 mV above the shaper's peak at tt and 8.1 mV at
-   ff_hot in peakhold, against 3.1 mV and 3.6 mV for the detector alone.
-   Cause: with only the 500 ns largest step the time points near the peak can be 100 ns apart,
-   which reads a 400 mV peak up to about 4 mV low.
-   Fix: peakhold adds a breakpoint every 10 ns from 74.5 us to 78.5 us.
+   ff_hot in peakhold, against 3.1 mV and 3.6 mV for the detector alone (pd_alone).
+   Cause: not found yet. Sampling of the shaper's peak was ruled out: with a breakpoint every
+   10 ns around the peak the errors stayed at 5.39 mV and 8.08 mV. The source of that grid first
+   had a pulse width of zero, and ngspice then placed no breakpoints at all (190 time points in
+   80 us instead of about 4,600), so it has a 1 ns width.
+   Fix: none yet. The rows stay on the pending list with these figures.
 
 Small events missed at ss_cold
-   Symptom: a 0.05 fC event right after calibration did not fire the discriminator at ss_cold with
-   a 50 nA threshold (peakhold).
-   Cause: 50 nA gives 6.5 mV on the high-resistance Rth against a signal of 8.7 mV, with the
-   baseline still moving after cal_done.
-   Fix: peakhold, which has one event and no tail, uses 40 nA. The channel bench keeps 50 nA for
-   its event train, where the tail of a large event matters more.
+   Symptom: a 0.05 fC event right after calibration did not set the peak detector at ss_cold, so
+   pdo was never connected and the error read 889 mV (peakhold), with both 50 nA and 40 nA of
+   threshold current.
+   Cause: not found yet. The same event later in the channel bench's train was held at ss_cold
+   with 40 nA, so the arming right after cal_done is the first suspect.
+   Fix: none yet. peakhold keeps 40 nA (5.2 mV at ss_cold against an 8.7 mV signal) and the
+   channel bench 50 nA, where the tail of a large event at ff_hot matters more.
+
+Run time
+--------
+
+The whole CI run on a clean clone, with 8 cores, took about 37 minutes: 2,082 s for the spec
+check of ``signoff run signoff/channel.toml`` (the 30 mismatch runs of peakhold and the droop run at
+ff_hot are the longest), about a minute for the gm/ID tables and the logic, and 20 s for the
+planted fault. That is over the 30 minutes aimed at, and inside CI's 120-minute limit.

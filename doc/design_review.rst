@@ -60,7 +60,8 @@ First review
      - medium
      - The hysteresis is a quarter of the threshold, from a copy of ithr, active only while flag
        is high and cal_done is set
-     - ``channel`` bench: two 0.05 fC events with a read between them
+     - ``channel`` bench: two 0.05 fC events with a read between them, whose held values it
+       prints (small_a_mv, small_b_mv); no row judges them yet
    * - 6
      - The droop bench did not measure the worst hold
      - pdo is driven only while read is high, and a 1 pF square Chold is 0.88 pF at cap low

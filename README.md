@@ -38,12 +38,44 @@ after reset.
 | trim[4:0], cal_done | digital outputs | CMOS | trim word and calibration done, from the logic through kit buffers |
 
 Hold rst high for at least 50 us after the supply is up. Calibration starts when rst falls and
-cal_done rises about 14.5 us later. Raise read after flag; pdo is connected only once the peak is
-held, so a read raised with flag waits for the peak.
+cal_done rises 14.4 us later. Raise read after flag. pdo is connected only once the peak is held,
+so a read raised with flag waits for the peak: pdo is within 1 mV of its final value 2.7 us after
+flag at most (pd_cases bench, schematic, 0.05 fC at ff_hot; 1.4 us for 2 fC).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole run of `signoff run signoff/channel.toml` on a clean clone,
+on the schematic with estimated wire loads (no layout is extracted yet), at the corners tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
+low). Worst is over those corners unless the row names fewer. Rows that are not met are listed,
+with their cause, in `signoff/pending`.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| ENC at 200 fF, 1 us (noise) | at most 150 e rms | 69.4 e rms | ff_hot | met (stretch 100 e met) |
+| Charge gain at the held output, whole channel with the logic (channel) | 170 to 230 mV/fC | 195.2 mV/fC | tt | met |
+| Charge gain at every corner (channel) | 170 to 230 mV/fC | 224.8 mV/fC at ff_hot | ss_cold run void | not met |
+| Calibration time after reset release (channel) | at most 20 us | 14.4 us at tt and ff_hot | ss_cold run void | not met |
+| Trimmed threshold error (channel) | at most 0.01 fC | 0.033 fC | ff_hot (0.0028 fC at tt) | not met |
+| Trim yield, 40 mismatch samples (trim) | at least 95% | 100% | ss_cold | met |
+| Held peak against the shaper peak (peakhold) | at most 5 mV | 889 mV (0.05 fC not held) | ss_cold | not met |
+| Held peak over 10 mismatch samples at 1.62 V (peakhold) | at most 5 mV | 368 mV | tt, sample 3 | not met |
+| Hold droop over 20 us (droop) | at most 2 mV | 0.19 mV | ff_hot | met |
+| Power after calibration (power) | at most 0.35 mW | 0.146 mW | tt | met |
+| Loop phase margins: CSA, shaper 1, shaper 2, BLH, PD buffer, VBL buffer | at least 45 deg | 95.2, 47.0, 52.4, 60.3, 50.0, 88.5 deg | | met |
+| Gain at the passive corners with typical transistors (capgain) | 170 to 230 mV/fC | 179.3 (high), 218.4 (low) mV/fC | tt | met |
+| BLH fast-mode ratio (blh_mode) | 18 to 22 | 21.4 at tt | ss_cold and ff_hot runs void | not met |
+| Offset before and after trim (trim, stretch) | 23 mV, 0.75 mV | 11.6 mV (3 sigma), 0.71 mV | ss_cold | met |
+| Trip shift from 2 uA of ithr during calibration (disc_dc) | at most 0.1 mV | below 0.001 mV | ff_hot | met |
+| Comparator delay at 5 mV overdrive (disc_tran) | at most 100 ns | 69.7 ns | ff_hot | met |
+| PD write loop phase margin (pd_write) | at least 45 deg | 38.6 deg | ff_hot | not met |
+| PD write loop overshoot (pd_write) | at most 3 mV | 2.0 mV | ff_hot | met |
+| PD with flag high at cal_done, and read raised on flag (pd_cases) | at most 5 mV | 2.5 mV, 3.7 mV | ff_hot | met |
+
+The model, the logic's self-checking bench and the OpenROAD flow are not built, so their rows
+(model_gain, logic_icarus, logic_verilator, logic_reset and the five flow rows) have no figure yet.
+The held-peak and droop rows are judged on the schematic, while the specification asks for the
+extracted peak detector.
 
 ## Using it
 
