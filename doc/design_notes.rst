@@ -2,7 +2,9 @@ Design notes
 ============
 
 These notes keep each design failure met while the channel was built, with its symptom, its cause
-and the fix. Figures name the run that made them.
+and the fix. Every figure comes from a schematic simulation with estimated wire loads, since no
+block is drawn yet. Each names its bench and corner; a bench without a configuration named ran
+through ``signoff sim`` with the cells of ``spice/``.
 
 Logic and cosimulation
 ----------------------

@@ -51,7 +51,7 @@ xrcw n1 nccw vss sky130_fd_pr__res_high_po_0p35 l=630 $ 700 k, write-loop zero
 xccr nccr out sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF
 xrcr n1 nrcr vss sky130_fd_pr__res_high_po_0p35 l=70 $ 78 k, nulls the pdo pole
 xcsn nrcr fbon nccr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small beside 78 k
-xcsp nrcr fbonb nccr vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcsp nrcr fbonb nccr vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch half, lvt for the 0.8 to 1.4 V signal range
 
 * inverting input from the shaper output
 * The gate of xvs ramps over about a microsecond, so the charge that vm holds leaves into
@@ -60,7 +60,7 @@ xvs vsh gvs vm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1
 
 * inverting input from the own output, only once xvs is off
 xvon fb fbon vm vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ gate area of xvop, so their charge on vm cancels
-xvop fb fbonb vm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xvop fb fbonb vm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ switch half, lvt for the 0.8 to 1.4 V signal range
 
 * charging path, current limit then the driven PMOS
 * The path is open only while xvs is fully on, so Chold never follows a floating vm.
@@ -68,7 +68,7 @@ xmlim a vpl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=2
 xrs a as vss sky130_fd_pr__res_high_po_0p35 l=180 $ 200 k, narrows the spread of loop gain with current
 xmchg midp gchg as vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 15 at 1 uA
 xgcn drv con gchg vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ gate load only, minimum
-xgcp drv conb gchg vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xgcp drv conb gchg vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ switch half, lvt for the 0.8 to 1.4 V signal range
 xgoff gchg con vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ holds the PMOS off after the peak
 
 * charging T-switch with guard
@@ -84,7 +84,7 @@ xgpp out fbonb midp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 xsn1 hold snk midn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, low leakage
 xsn2 midn trk nsk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, outside the guard
 xmska nsk vnl nska vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.15 as=0.15 pd=2 ps=2 $ stacked pair, about 20 nA
-xmskb nska vnl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.15 as=0.15 pd=2 ps=2
+xmskb nska vnl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.15 as=0.15 pd=2 ps=2 $ as the device above
 xsn3 midn ret nskb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, outside the guard
 xmret nskb vnl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a bias unit, 0.4 V/us on Chold
 xsn4 midn boost nskc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, outside the guard
@@ -100,7 +100,7 @@ cw_vm vm vss 3f $ wire load estimate
 
 * read switch
 xrdn out rden pdo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, well below the buffer output resistance
-xrdp out rdenb pdo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdp out rdenb pdo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch half, lvt for the 0.8 to 1.4 V signal range
 
 * peak detection on the first-stage output
 * The detector is a scaled copy of the output PMOS with about five times its share of
@@ -127,10 +127,10 @@ xa4 ca ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 
 * Buffer ca with a current-limited inverter, because ca can rest near mid-supply while a small
 * peak is held, and a plain inverter would then draw a microampere.
-xab1 abp ca vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xab1 abp ca vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xab2 abvn vpl abp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.06 of a bias unit
 xab3 abvn vnl abn vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.06 of a bias unit
-xab4 abn ca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xab4 abn ca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xac2 abvn vss vss vdd vdd above sky130_fd_sc_hd__inv_1
 
 .ends pdcore
@@ -143,24 +143,24 @@ xac2 abvn vss vss vdd vdd above sky130_fd_sc_hd__inv_1
 * ramp of the input switch gate, about 60 nA each way
 * The current sources sit next to gvs and the switches next to the rails, so no charge
 * is shared onto gvs when a switch closes.
-xrup1 rup pqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrup1 rup pqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xrup2 gvs vpl rup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.06 of a bias unit
-xrdn1 rdn pqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrdn1 rdn pqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xrdn2 gvs vnl rdn vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.06 of a bias unit
 xcgvs vss gvs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 34 fF, sets the ramp rate
 
 * delays of half the rate, one for each direction
 * Each delay node restarts from its rail at once when pq turns, so the full delay applies even
 * when pq turns back in the middle of a ramp.
-xsup1 sup pqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsup1 sup pqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xsup2 g2 vpl sup2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stacked pair, 0.03 of a bias unit
-xsup3 sup2 vpl sup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsclr g2 pqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsup3 sup2 vpl sup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xsclr g2 pqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xcg2 vss g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 34 fF
-xsdn1 sdn pqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsdn1 sdn pqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xsdn2 g3 vnl sdn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stacked pair, 0.03 of a bias unit
-xsdn3 sdn2 vnl sdn vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsset g3 pqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsdn3 sdn2 vnl sdn vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xsset g3 pqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xcg3 vss g3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 34 fF
 
 * feedback enable once g2 is high with the peak held, tracking once g3 is low again
@@ -175,23 +175,23 @@ xcon2 conb vss vss vdd vdd con sky130_fd_sc_hd__inv_1
 * The state sits on a 76 fF capacitor with a keeper of about 60 nA, so no single time step of
 * the simulator can flip it, however large, and only an asserted input moves it.
 .subckt pdlatch s r q vnl vpl vdd vss
-xrbn rb r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrbp rb r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrbn rb r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
+xrbp rb r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum size, logic
 
 * set pulls the state low unless reset is asserted, reset pulls it high
-xset1 sn s sx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xset2 sx rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrst sn rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xset1 sn s sx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
+xset2 sx rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xrst sn rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum size, logic
 xcs vss sn vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 76 fF state
 
 * output
-xqn q sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xqp q sn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xqn q sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
+xqp q sn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum size, logic
 
 * current-limited keeper
-xkn1 sn q kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkn1 sn q kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xkn2 kn vnl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.06 of a bias unit
-xkp1 sn q kp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkp1 sn q kp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xkp2 kp vpl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.06 of a bias unit
 .ends pdlatch
 
