@@ -9,7 +9,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: deps gmid logic channel
 
 deps:
-	@$(PYTHON) -c "import numpy" || { echo "numpy is missing: run .ci/run or apt-get install python3-numpy"; exit 1; }
+	@bash scripts/install.sh
+	@$(PYTHON) -c "import numpy, pytest"
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
@@ -28,13 +29,17 @@ build/cal/cal_cosim.vvp: rtl/cal.sv rtl/cal_cosim.sv
 channel: logic
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt
 
-tests: gmid
+tests: deps gmid
 	$(PYTHON) -m pytest -q tests
 
 check: deps gmid logic
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		start=$$(date +%s); \
+		$(SIGNOFF) run $$config; status=$$?; \
+		echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+		$(PYTHON) scripts/bench_times.py build/signoff/$$(basename $$config .toml); \
+		[ $$status -eq 0 ] || exit 1; \
 	done
 	$(PYTHON) -m pytest -q tests
 

@@ -36,12 +36,13 @@ def deck_body(text, netlist):
 
 
 def main():
-    header_path = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header_path or not netlist:
-        print("capgain: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        print(f"capgain: {', '.join(missing)} must be set", file=sys.stderr)
         return 1
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header_path = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         header = Path(header_path).read_text()
         body = deck_body(DECK.read_text(), netlist)

@@ -47,7 +47,7 @@ def deck_text(header, netlist, vdd):
         "xdut vsh vbl ithr trim4 trim3 trim2 trim1 trim0 cal_done flag vbn vbp vdd vss disc",
         "",
         "* start the flag logic in its low state, where the servo holds it",
-        f".nodeset v(xdut.rise)=0 v(xdut.fall)={high} v(xdut.en_hys)=0 v(flag)=0",
+        ".nodeset v(xdut.en_hys)=0 v(flag)=0",
         "",
         ".control",
         "set num_threads=1",
@@ -125,6 +125,7 @@ def evaluate(values, gain_mv_per_fc):
     residual = abs(after) / gain_mv_per_fc
     return {
         "code": code,
+        "offset_signed_mv": before,
         "offset_before_mv": abs(before),
         "offset_after_mv": abs(after),
         "residual_fc": residual,
@@ -132,12 +133,16 @@ def evaluate(values, gain_mv_per_fc):
     }
 
 
-def simulate(folder, vdd):
+def environment(names):
+    """The named SIGNOFF_* variables, or MeasurementError naming those that are missing."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError(f"{', '.join(missing)} must be set")
+    return [os.environ[name] for name in names]
+
+
+def simulate(folder, header, netlist, vdd):
     """Write and run the deck, returning its figures."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     return parse(run(folder, "trim_dc", deck_text(header, netlist, vdd), "trim"))
 
 
@@ -147,9 +152,9 @@ def main():
                         help="shaper gain at the hold output in mV/fC, used to refer the threshold to the input")
     args = parser.parse_args()
     try:
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-        values = simulate(folder, vdd)
+        header, netlist, folder, vdd = environment(
+            ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"])
+        values = simulate(Path(folder), header, netlist, float(vdd))
     except (MeasurementError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -159,7 +164,7 @@ def main():
     print(f"untrimmed_trip_mv = {values['trip_mv'] + values['half_mv']:.5g}")
     print(f"lsb_mv = {values['step0_mv']:.5g}")
     print(f"trim_code = {result['code']}")
-    for name in ("offset_before_mv", "offset_after_mv", "residual_fc"):
+    for name in ("offset_signed_mv", "offset_before_mv", "offset_after_mv", "residual_fc"):
         print(f"{name} = {result[name]:.5g}")
     print(f"trim_pass = {result['trim_pass']}")
     return 0

@@ -65,4 +65,14 @@ xi5p en_hysb en_hys vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 xi6n en_thrb en_thr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xi6p en_thrb en_thr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum size, logic
 
+* wire loads
+cw_thr thr vss 6f $ wire load estimate, Rth taps and switches to the pair
+cw_load_sig load_sig vss 8f $ wire load estimate, first-stage load and the DAC's signal side
+cw_load_ref load_ref vss 8f $ wire load estimate, first-stage load and the DAC's reference side
+cw_src src vss 2f $ wire load estimate
+cw_out2 out2 vss 3f $ wire load estimate
+cw_out3 out3 vss 3f $ wire load estimate
+cw_sense sense vss 2f $ wire load estimate
+cw_en_hys en_hys vss 4f $ wire load estimate, to the hysteresis switches and the DAC
+
 .ends disc

@@ -116,4 +116,22 @@ xipcal cal_doneb cal_done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 
 xinhyst hystb hyst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xiphyst hystb hyst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum size, logic
 
+* wire loads
+cw_cell cell vss 8f $ wire load estimate, gate line along 70 unit cells
+cw_half half vss 1f $ wire load estimate
+cw_tail4 tail4 vss 3f $ wire load estimate
+cw_tail3 tail3 vss 3f $ wire load estimate
+cw_tail2 tail2 vss 3f $ wire load estimate
+cw_tail1 tail1 vss 2f $ wire load estimate
+cw_tail0 tail0 vss 2f $ wire load estimate
+cw_tailh tailh vss 1f $ wire load estimate
+cw_taily taily vss 1f $ wire load estimate
+cw_trimb4 trimb4 vss 2f $ wire load estimate
+cw_trimb3 trimb3 vss 2f $ wire load estimate
+cw_trimb2 trimb2 vss 2f $ wire load estimate
+cw_trimb1 trimb1 vss 2f $ wire load estimate
+cw_trimb0 trimb0 vss 2f $ wire load estimate
+cw_cal_doneb cal_doneb vss 2f $ wire load estimate
+cw_hystb hystb vss 2f $ wire load estimate
+
 .ends trimdac

@@ -1,4 +1,6 @@
 """Tests of the passive-corner gain bench"""
+import os
+import stat
 import sys
 from pathlib import Path
 
@@ -58,3 +60,55 @@ def test_figures_known_value():
 def test_figures_bad_output_fails(text):
     with pytest.raises(MeasurementError):
         figures(text, ["peak_mv_per_fc"])
+
+
+def fake_simulator(folder, body, code=0):
+    """An ngspice stand-in on PATH that prints body and exits with code."""
+    path = folder / "ngspice"
+    path.write_text(f"#!/bin/sh\ncat <<'END'\n{body}END\nexit {code}\n")
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return folder
+
+
+def bench_environment(tmp_path, monkeypatch, body, code=0, header=TYPICAL):
+    """Point the command at a fake simulator and a header in tmp_path."""
+    (tmp_path / "bin").mkdir()
+    binaries = fake_simulator(tmp_path / "bin", body, code)
+    monkeypatch.setenv("PATH", f"{binaries}{os.pathsep}{os.environ['PATH']}")
+    (tmp_path / "header.spice").write_text(header)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+
+
+# print both gains from a good simulation
+def test_command_prints_both_gains(tmp_path, monkeypatch, capsys):
+    bench_environment(tmp_path, monkeypatch, "peak_mv_per_fc = 201.5\n")
+    assert capgain.main() == 0
+    out = capsys.readouterr().out
+    assert "gain_cap_high_mv_per_fc = 201.5" in out
+    assert "gain_cap_low_mv_per_fc = 201.5" in out
+
+
+# fail, printing no gain, on every bad simulation or header
+@pytest.mark.parametrize("body, code, header", [
+    ("peak_mv_per_fc = 201.5\n", 1, TYPICAL),
+    ("no figure here\n", 0, TYPICAL),
+    ("peak_mv_per_fc = 201.5\nTimestep too small\n", 0, TYPICAL),
+    ("peak_mv_per_fc = 201.5\n", 0, TYPICAL.replace("fet_tt", "fet_ff")),
+])
+def test_command_fails_on_bad_run(tmp_path, monkeypatch, capsys, body, code, header):
+    bench_environment(tmp_path, monkeypatch, body, code, header)
+    assert capgain.main() != 0
+    captured = capsys.readouterr()
+    assert "gain_cap_" not in captured.out
+    assert captured.err.startswith("capgain: ")
+
+
+# refuse to fall back on a default folder or header
+@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_command_fails_without_environment(tmp_path, monkeypatch, capsys, missing):
+    bench_environment(tmp_path, monkeypatch, "peak_mv_per_fc = 201.5\n")
+    monkeypatch.delenv(missing)
+    assert capgain.main() != 0
+    assert missing in capsys.readouterr().err

@@ -124,6 +124,7 @@ def test_command_fails_on_bad_simulation(tmp_path, monkeypatch, capsys, body, co
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
     monkeypatch.setattr(sys, "argv", ["trim.py"])
     assert trim.main() != 0
     assert "trim_pass" not in capsys.readouterr().out
@@ -136,10 +137,12 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
     monkeypatch.setattr(sys, "argv", ["trim.py"])
     assert trim.main() == 0
     out = capsys.readouterr().out
     assert "trim_code = 9" in out
+    assert "offset_signed_mv = 10" in out
     assert "offset_after_mv = 0.5" in out
     assert "trim_pass = 1" in out
 
@@ -148,3 +151,28 @@ def test_command_fails_without_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setattr(sys, "argv", ["trim.py"])
     assert trim.main() != 0
+
+
+# refuse to fall back on a default supply or folder
+@pytest.mark.parametrize("missing", ["SIGNOFF_VDD", "SIGNOFF_DIR"])
+def test_command_fails_without_supply_or_folder(tmp_path, monkeypatch, capsys, missing):
+    (tmp_path / "bin").mkdir()
+    binaries = fake_simulator(tmp_path / "bin", figures(9.25, 0.75, IDEAL_STEPS))
+    monkeypatch.setenv("PATH", f"{binaries}{os.pathsep}{os.environ['PATH']}")
+    for name, value in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(tmp_path / "header.spice")),
+                        ("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice")), ("SIGNOFF_VDD", "1.62")]:
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv(missing)
+    monkeypatch.setattr(sys, "argv", ["trim.py"])
+    assert trim.main() != 0
+    captured = capsys.readouterr()
+    assert missing in captured.err
+    assert "trim_pass" not in captured.out
+
+
+# keep the sign of the untrimmed offset for its three-sigma row
+@pytest.mark.parametrize("offset", [-7.5, 7.5])
+def test_signed_offset_keeps_sign(offset):
+    result = trim.evaluate(sample(offset), 200.0)
+    assert result["offset_signed_mv"] == pytest.approx(offset)
+    assert result["offset_before_mv"] == pytest.approx(abs(offset))

@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# Install the packages the project needs
+set -euo pipefail
+
+packages=(make rsync python3-numpy python3-pytest)
+
+# Find what is missing
+missing=()
+for package in "${packages[@]}"; do
+    if ! dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed"; then
+        missing+=("$package")
+    fi
+done
+if [ ${#missing[@]} -eq 0 ]; then
+    echo "install: every package is present"
+    exit 0
+fi
+
+# Install them from Debian's archive
+echo "install: installing ${missing[*]}"
+if [ "$(id -u)" -ne 0 ]; then
+    echo "install: run as root, or install ${missing[*]} by hand" >&2
+    exit 1
+fi
+export DEBIAN_FRONTEND=noninteractive
+apt-get update -qq
+apt-get install -y -qq "${missing[@]}" >/dev/null
+echo "install: done"
