@@ -4,7 +4,12 @@ PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps gmid logic channel check tests clean
+# Crossed corners: each block's shortest benches, outside CI
+CROSSED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold,ss_rc_low,ff_rc_high,tt_rc_high,tt_rc_low
+CROSSED_BENCHES := loop_vbl loop_csa noise loop_shaper1 loop_shaper2 blh_mode loop_blh disc_dc disc_tran \
+	loop_pd pd_write pd_alone
+
+.PHONY: all deps gmid logic channel check tests crossed clean
 
 all: deps gmid logic channel
 
@@ -42,6 +47,10 @@ check: deps gmid logic
 		[ $$status -eq 0 ] || exit 1; \
 	done
 	$(PYTHON) -m pytest -q tests
+
+crossed: deps gmid logic
+	$(SIGNOFF) sim bench/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 --out build/crossed
+	@echo "crossed: table in build/crossed/spec/table.md, figures in build/crossed/spec/values.csv"
 
 clean:
 	rm -rf build
