@@ -1,7 +1,7 @@
 locus-peak hold droop
 .include $ROOT/spice/channel.spice
 
-.param t_release=55u clock_cycles=200
+.param t_release=125u clock_cycles=200
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
 .param ithr_leak=85n ithr_event={50n+ithr_leak} ithr_cal={2u+ithr_leak}
@@ -12,15 +12,15 @@ locus-peak hold droop
 ithr 0 ithr pwl(0 {ithr_cal} {t_release+16u} {ithr_cal} {t_release+17u} {ithr_event})
 
 * a small and a large event, each held with read low for 21 us, then read out
-iq1 0 in pwl(0 0 74u 0 74.001u 5n 74.01u 5n 74.011u 0)
-iq2 0 in pwl(0 0 104u 0 104.001u 200n 104.01u 200n 104.011u 0)
-vread read_source 0 pwl(0 0 98u 0 98.001u {vdd} 100u {vdd} 100.001u 0)
+iq1 0 in pwl(0 0 144u 0 144.001u 5n 144.01u 5n 144.011u 0)
+iq2 0 in pwl(0 0 174u 0 174.001u 200n 174.01u 200n 174.011u 0)
+vread read_source 0 pwl(0 0 168u 0 168.001u {vdd} 170u {vdd} 170.001u 0)
 
 .control
 save v(x1.xpd.hold) v(x1.vsh) v(vdd)
-tran 20n 128u 0 500n uic
-meas tran peak_small_at max_at v(x1.vsh) from=74u to=80u
-meas tran peak_large_at max_at v(x1.vsh) from=104u to=110u
+tran 20n 198u 0 500n uic
+meas tran peak_small_at max_at v(x1.vsh) from=144u to=150u
+meas tran peak_large_at max_at v(x1.vsh) from=174u to=180u
 let small_start = peak_small_at + 1u
 let small_end = peak_small_at + 21u
 let large_start = peak_large_at + 1u

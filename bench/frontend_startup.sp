@@ -1,12 +1,15 @@
-locus-peak front-end start-up
+locus-peak front-end start-up and baseline at calibration
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/csa.spice
 .include $ROOT/spice/shaper.spice
 .include $ROOT/spice/blh.spice
 
-* supply ramp with reset high until 55 us, as in the channel fixture
+* The reset pulse has the minimum width from the end of the supply ramp, as in the channel fixture.
+.param t_release=125u
+
+* supply ramp with reset high from the start, through 50 Ohm with 1 ns edges
 vdd vdd 0 pwl(0 0 5u {vdd})
-vrst rst_source 0 pwl(0 0 5u {vdd} 55u {vdd} 55.001u 0)
+vrst rst_source 0 pwl(0 0 5u {vdd} {t_release} {vdd} {t_release+1n} 0)
 rrst rst_source rst 50
 
 * reference current with 10 MOhm in parallel, and the sensor
@@ -31,36 +34,41 @@ cload_vsh vsh 0 100f $ estimate of the disc and PD gates, which this bench leave
 
 .control
 set num_threads=1
-save v(vsh) v(vbl) v(vcsa) v(in) v(vcsa_ref)
-tran 20n 200u 0 200n
+save v(vsh) v(vbl) v(vdd) v(rst) v(xcsa.shortgate) v(xblh.hold)
+tran 20n 650u 0 200n uic
 let baseline = v(vsh) - v(vbl)
-let csa_offset = v(vcsa) - v(vcsa_ref)
 
-* baseline before and after rst falls at 55 us
-meas tran baseline_20us_v find baseline at=20u
-meas tran baseline_55us_v find baseline at=54.9u
-meas tran baseline_r2us_v find baseline at=57u
-meas tran baseline_r4p5us_v find baseline at=59.5u
-meas tran baseline_r15us_v find baseline at=70u
-meas tran baseline_r145us_v find baseline at=199.9u
-meas tran baseline_max_v max baseline from=57u to=70u
-meas tran baseline_min_v min baseline from=57u to=70u
-meas tran csa_offset_55us_v find csa_offset at=54.9u
+* find the release of the Cf short and the fall of rst
+meas tran supply find v(vdd) at=20u
+let half = supply / 2
+meas tran t_short_off when v(xcsa.shortgate)=$&half fall=1
+meas tran t_rst when v(rst)=$&half fall=1
+let release_lead_us = (t_rst - t_short_off) * 1e6
+echo "release_lead_us = $&release_lead_us"
 
-* report in mV, and the worst distance from the final value from 2 to 15 us after release
-let b55 = baseline_55us_v * 1000
-let b2 = baseline_r2us_v * 1000
-let b4p5 = baseline_r4p5us_v * 1000
-let b15 = baseline_r15us_v * 1000
-let bfinal = baseline_r145us_v * 1000
-let release_step_mv = abs(baseline_r2us_v - baseline_55us_v) * 1000
-let settle_error_mv = max(abs(baseline_max_v - baseline_r145us_v), abs(baseline_min_v - baseline_r145us_v)) * 1000
-echo "baseline_before_release_mv = $&b55"
-echo "baseline_2us_mv = $&b2"
-echo "baseline_4p5us_mv = $&b4p5"
-echo "baseline_15us_mv = $&b15"
-echo "baseline_final_mv = $&bfinal"
-echo "release_step_mv = $&release_step_mv"
-echo "settle_error_mv = $&settle_error_mv"
+* baseline at the fall of rst, at the end of the search and 500 us later
+let t_before = t_rst - 0.2u
+let t_first_bit = t_rst + 4u
+let t_100us = t_rst + 100u
+let t_search_end = t_rst + 15u
+let t_late = t_rst + 515u
+meas tran base_release find baseline at=$&t_before
+meas tran base_100us find baseline at=$&t_100us
+meas tran base_search_end find baseline at=$&t_search_end
+meas tran base_late find baseline at=$&t_late
+meas tran base_search_high max baseline from=$&t_first_bit to=$&t_search_end
+meas tran base_search_low min baseline from=$&t_first_bit to=$&t_search_end
+let release_settle_mv = abs(base_release - base_100us) * 1000
+let baseline_shift_mv = abs(base_search_end - base_late) * 1000
+let search_high_mv = abs(base_search_high - base_late) * 1000
+let search_low_mv = abs(base_search_low - base_late) * 1000
+let search_shift_mv = max(search_high_mv, search_low_mv)
+let baseline_release_mv = base_release * 1000
+let baseline_late_mv = base_late * 1000
+echo "baseline_release_mv = $&baseline_release_mv"
+echo "baseline_late_mv = $&baseline_late_mv"
+echo "release_settle_mv = $&release_settle_mv"
+echo "baseline_shift_mv = $&baseline_shift_mv"
+echo "search_shift_mv = $&search_shift_mv"
 .endc
 .end

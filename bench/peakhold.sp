@@ -2,7 +2,7 @@ locus-peak held peak against the shaper peak
 .include $ROOT/spice/channel.spice
 
 .param qin=0.5
-.param t_release=55u clock_cycles=200
+.param t_release=125u clock_cycles=200
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
 .param ithr_leak=85n ithr_event={40n+ithr_leak} ithr_cal={2u+ithr_leak}
@@ -13,21 +13,21 @@ locus-peak held peak against the shaper peak
 ithr 0 ithr pwl(0 {ithr_cal} {t_release+16u} {ithr_cal} {t_release+17u} {ithr_event})
 
 * one event right after calibration, no read before it
-iq 0 in pwl(0 0 74u 0 74.001u {qin*100n} 74.01u {qin*100n} 74.011u 0)
-vread read_source 0 pwl(0 0 80u 0 80.001u {vdd} 82u {vdd})
+iq 0 in pwl(0 0 144u 0 144.001u {qin*100n} 144.01u {qin*100n} 144.011u 0)
+vread read_source 0 pwl(0 0 150u 0 150.001u {vdd} 152u {vdd})
 
 * time grid around the peak
-* A breakpoint every 10 ns from 74.5 us to 78.5 us keeps the shaper's peak within 0.1 mV of its
+* A breakpoint every 10 ns from 144.5 us to 148.5 us keeps the shaper's peak within 0.1 mV of its
 * true value. With only the 500 ns largest step the points near the peak can be 100 ns apart, which
 * reads a 400 mV peak up to about 4 mV low.
-vgrid grid 0 pulse(0 1 74.5u 9n 9n 1n 20n 200)
+vgrid grid 0 pulse(0 1 144.5u 9n 9n 1n 20n 200)
 rgrid grid 0 1meg
 
 .control
 save v(pdo) v(x1.vsh) v(cal_done) v(vdd)
-tran 20n 82u 0 500n uic
-meas tran shaper_peak max v(x1.vsh) from=74u to=80u
-meas tran held find v(pdo) at=81.9u
+tran 20n 152u 0 500n uic
+meas tran shaper_peak max v(x1.vsh) from=144u to=150u
+meas tran held find v(pdo) at=151.9u
 let error_mv = abs(held - shaper_peak) * 1000
 let peak_mv = shaper_peak * 1000
 echo "error_mv = $&error_mv"

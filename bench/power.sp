@@ -1,7 +1,7 @@
 locus-peak idle power after calibration
 .include $ROOT/spice/channel.spice
 
-.param t_release=55u clock_cycles=400
+.param t_release=125u clock_cycles=400
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
 .param ithr_leak=85n ithr_event={50n+ithr_leak} ithr_cal={2u+ithr_leak}
@@ -9,12 +9,12 @@ locus-peak idle power after calibration
 .include $ROOT/bench/fixture.spi
 
 * threshold: 2 uA through calibration, then low
-ithr 0 ithr pwl(0 {ithr_cal} 71u {ithr_cal} 72u {ithr_event})
+ithr 0 ithr pwl(0 {ithr_cal} 141u {ithr_cal} 142u {ithr_event})
 vread read_source 0 0
 
 .control
 save v(cal_done) i(vsupply) v(vdd)
-tran 20n 86u 0 500n uic
+tran 20n 156u 0 500n uic
 meas tran supply find v(vdd) at=50u
 let half = supply / 2
 meas tran t_done when v(cal_done)=$&half rise=1

@@ -12,23 +12,29 @@ xcf in vcsa sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cf 50 fF, the unit cell o
 xmf vcsa vgf in vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf, 1.7 GOhm at tt, long for the least current at ff_hot
 
 * reset
-* While rst is high the switch shorts Cf, so the charge that the supply ramp leaves on Cf is cleared in
-* microseconds rather than through Mf. Both gates switch within a nanosecond, so the switch leaves about
-* half of its channel charge on the input, and the half-width dummy, which turns on as the switch turns
-* off, takes it back together with the overlap charge. The dummy length is set by the start-up bench.
-xrstinvn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
-xrstinvp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
-xrstbufn rstgate rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same edge as the dummy gate
-xrstbufp rstgate rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same edge as the dummy gate
-xmrst vcsa rstgate in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ short for little channel charge, twice the dummy width
-xmdummy in rstb in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ source and drain on the input, cancels within 0.3 mV of vcsa at tt
+* The switch shorts Cf only for the first 30 us or so of every reset, while the settling pulse is high,
+* so the charge that the supply ramp leaves on Cf is cleared in microseconds rather than through Mf.
+* It opens well before rst may fall, so the fast baseline holder absorbs the release step. Three
+* inverters square the slow edge of the pulse. The last two switch within a nanosecond, so the switch
+* leaves about half of its channel charge on the input, and the half-width dummy, which turns on as
+* the switch turns off, takes it back together with the overlap charge.
+xrstinvn shortpre settleb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xrstinvp shortpre settleb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+xrstpren shortb shortpre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xrstprep shortb shortpre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+xrstbufn shortgate shortb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same edge as the dummy gate
+xrstbufp shortgate shortb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same edge as the dummy gate
+xmrst vcsa shortgate in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ short for little channel charge, twice the dummy width
+xmdummy in shortb in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ source and drain on the input, cancels within 0.3 mV of vcsa at tt
 
 * settling pulse
 * The load and cascode gate filters of the amplifier take tens of microseconds to settle after the
 * supply ramp, and the input level drifts with them, nine times larger at vcsa once Cf is released.
 * Their resistors are bypassed for the first 30 us or so of every reset (until 36 to 37 us after the
-* start of the supply ramp at the three corners), well before rst may fall. The cascode gate needs a
-* transmission gate, because at ss_cold an NMOS alone barely conducts at 0.96 V.
+* start of the supply ramp at the three corners). The cascode gate needs a transmission gate, because
+* at ss_cold an NMOS alone barely conducts at 0.96 V.
+xrstinv2n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xrstinv2p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 xrdelay1 rst delayhalf vss sky130_fd_pr__res_xhigh_po_0p35 l=813 $ 6 MOhm
 xrdelay2 delayhalf delayed vss sky130_fd_pr__res_xhigh_po_0p35 l=813 $ 6 MOhm
 xcdelay vss delayed vss vss sky130_fd_pr__pfet_01v8 w=34 l=20 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ 4.2 pF, 50 us, accumulation so that it holds its value from 0 V
