@@ -36,22 +36,24 @@ cw_vsh vsh 0 40f $ wire load estimate, shaper to BLH, disc and PD
 cw_vbl vbl 0 60f $ wire load estimate, VBL to every block
 cload_vsh vsh 0 100f $ estimate of the disc and PD gates
 
+.include $ROOT/bench/frontend_guess.spi
+
 .control
 set num_threads=1
 
-* The res_xhigh_po bodies allow false operating points with nodes beyond the rails, so the start is
-* checked and solved again by another homotopy when it is false.
+* The start is checked for the false states that the rail clamps and guesses avoid, and solved again
+* by another homotopy if one remains.
 op
-let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0)
+let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0) or (v(xblh.tail) gt v(vbl) - 0.2)
 if false_op
   option noopiter
   op
-  let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0)
+  let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0) or (v(xblh.tail) gt v(vbl) - 0.2)
 end
 if false_op
   option gminsteps=0
   op
-  let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0)
+  let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0) or (v(xblh.tail) gt v(vbl) - 0.2)
 end
 if false_op
   echo "blh_mode: no valid operating point, no figures"

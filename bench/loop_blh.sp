@@ -21,10 +21,10 @@ rrst rst_source rst 50
 xbias iref vbn vbp vbl vcsa_ref vgf vgz vdd 0 bias
 xcsa in vcsa vgf vbn vbp rst vdd 0 csa
 xshaper vcsa vcsa_ref vgz blh vsh vbl vbn vbp vdd 0 shaper
-xblh vsh_blh vbl rst blh vbn vbp vdd 0 blh
+xblh vsh vbl rst blh vbn vbp vdd 0 blh
 
-* Tian probe at the shaper output, a low-impedance point, before the holder's input
-vprobe vsh vsh_blh dc 0 ac 1
+* Tian probe at the shaper output, a low-impedance point, through the holder's own zero-volt source
+* at its input
 iprobe 0 vsh dc 0 ac 0
 
 * wire loads and the other inputs on vsh
@@ -35,23 +35,27 @@ cw_vsh vsh 0 40f $ wire load estimate, shaper to BLH, disc and PD
 cw_vbl vbl 0 60f $ wire load estimate, VBL to every block
 cload_vsh vsh 0 100f $ estimate of the disc and PD gates
 
+.include $ROOT/bench/frontend_guess.spi
+
 .control
 set num_threads=1
+alter @v.xblh.vloop[acmag] = 1
 
 * normal mode
-* The res_xhigh_po bodies allow false operating points with nodes beyond the rails, so each one is
-* checked and solved again by another homotopy when it is false.
+* The res_xhigh_po bodies allow false operating points with nodes beyond the rails, and with rst high
+* the holder also has a state with its pair off and its tail at VBL. Each operating point is checked
+* and solved again by another homotopy when it is false.
 op
-let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0)
+let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0) or (v(xblh.tail) gt v(vbl) - 0.2)
 if false_op
   option noopiter
   op
-  let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0)
+  let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0) or (v(xblh.tail) gt v(vbl) - 0.2)
 end
 if false_op
   option gminsteps=0
   op
-  let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0)
+  let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0) or (v(xblh.tail) gt v(vbl) - 0.2)
 end
 if false_op
   echo "loop_blh: no valid operating point, no figures"
@@ -63,13 +67,13 @@ let offset_normal_mv = (v(vsh) - v(vbl)) * 1000
 echo "baseline_normal_mv = $&offset_normal_mv"
 set baseline_normal = "$&offset_normal_mv"
 ac dec 20 0.01 100meg
-let vinj_i = i(vprobe)
+let vinj_i = i(v.xblh.vloop)
 let vinj_v = v(vsh)
 set first = $curplot
 alter iprobe acmag = 1
-alter vprobe acmag = 0
+alter @v.xblh.vloop[acmag] = 0
 ac dec 20 0.01 100meg
-let iinj_i = i(vprobe)
+let iinj_i = i(v.xblh.vloop)
 let iinj_v = v(vsh)
 let loop = -1/(1 - 1/(2*({$first}.vinj_i*iinj_v - {$first}.vinj_v*iinj_i) + {$first}.vinj_v + iinj_i))
 let loop_db = db(loop)
@@ -84,18 +88,18 @@ echo "ugf_normal_hz = $ugf_normal"
 * fast mode, reset high
 alter vrst dc = $high
 alter iprobe acmag = 0
-alter vprobe acmag = 1
+alter @v.xblh.vloop[acmag] = 1
 op
-let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0)
+let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0) or (v(xblh.tail) gt v(vbl) - 0.2)
 if false_op
   option noopiter
   op
-  let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0)
+  let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0) or (v(xblh.tail) gt v(vbl) - 0.2)
 end
 if false_op
   option gminsteps=0
   op
-  let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0)
+  let false_op = (abs(v(vsh) - v(vbl)) gt 0.2) or (v(blh) lt 0) or (v(xshaper.s1) lt 0) or (v(xblh.tail) gt v(vbl) - 0.2)
 end
 if false_op
   echo "loop_blh: no valid operating point, no figures"
@@ -106,13 +110,13 @@ echo "baseline_fast_mv = $&offset_fast_mv"
 let mode_difference_mv = abs(offset_fast_mv - ($baseline_normal))
 echo "baseline_mode_difference_mv = $&mode_difference_mv"
 ac dec 20 0.01 100meg
-let vinj_i = i(vprobe)
+let vinj_i = i(v.xblh.vloop)
 let vinj_v = v(vsh)
 set first = $curplot
 alter iprobe acmag = 1
-alter vprobe acmag = 0
+alter @v.xblh.vloop[acmag] = 0
 ac dec 20 0.01 100meg
-let iinj_i = i(vprobe)
+let iinj_i = i(v.xblh.vloop)
 let iinj_v = v(vsh)
 let loop = -1/(1 - 1/(2*({$first}.vinj_i*iinj_v - {$first}.vinj_v*iinj_i) + {$first}.vinj_v + iinj_i))
 let loop_db = db(loop)

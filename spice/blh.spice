@@ -50,9 +50,12 @@ xtf18 fast ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 p
 xtf19 fast ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 xsw tail rst fast vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long enough to leak well under the slow tail in the off state
 
+* loop probe, zero volts, where the loop bench injects its test signals
+vloop vsh sense dc 0
+
 * transconductor
 xm1 casm vbl tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 28 slow, 26 fast, small gate so that the tail settles fast after a mode change
-xm2 cash vsh tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the device above
+xm2 cash sense tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the device above
 xc1 mir vbl casm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode at vbl, lvt leaves the pair 0.15 V, gm/ID 30
 xc2 hold vbl cash vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps the offset the same in both modes
 xp1 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 17, long for gain
