@@ -34,7 +34,7 @@ cload_vsh vsh 0 100f $ estimate of the disc and PD gates, which this bench leave
 
 .control
 set num_threads=1
-save v(vsh) v(vbl) v(vdd) v(rst) v(xcsa.shortgate) v(xblh.hold)
+save v(vsh) v(vbl) v(vdd) v(rst) v(xcsa.shortgate) v(xblh.hold) v(xblh.conn)
 tran 20n 650u 0 200n uic
 let baseline = v(vsh) - v(vbl)
 
@@ -45,6 +45,11 @@ meas tran t_short_off when v(xcsa.shortgate)=$&half fall=1
 meas tran t_rst when v(rst)=$&half fall=1
 let release_lead_us = (t_rst - t_short_off) * 1e6
 echo "release_lead_us = $&release_lead_us"
+
+* find the reconnection of the holder's integrator
+meas tran t_connect when v(xblh.conn)=$&half rise=1 td=$&t_rst
+let reconnect_us = (t_connect - t_rst) * 1e6
+echo "reconnect_us = $&reconnect_us"
 
 * baseline at the fall of rst, at the end of the search and 500 us later
 let t_before = t_rst - 0.2u

@@ -57,17 +57,48 @@ vloop vsh sense dc 0
 xm1 casm vbl tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 28 slow, 26 fast, small gate so that the tail settles fast after a mode change
 xm2 cash sense tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the device above
 xc1 mir vbl casm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode at vbl, lvt leaves the pair 0.15 V, gm/ID 30
-xc2 hold vbl cash vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps the offset the same in both modes
+xc2 out vbl cash vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps the offset the same in both modes
 xp1 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 17, long for gain
-xp2 hold mir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xp2 out mir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 
 * mode change compensation
-* When rst falls the mirror gates must rise by about 0.17 V, and the charge that lifts them would
-* otherwise pass through the mirror onto the integrator. A small capacitor from the inverted rst
-* supplies that charge directly.
+* When rst falls the mirror gates must rise by about 0.17 V, and the charge that lifts them passes
+* through the mirror to the output, about 8 fC over 20 us. A small capacitor from the inverted rst
+* supplies most of that charge directly, and the output is parked on the dump node meanwhile.
 xirn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xirp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum size, logic
 xck rstb mir sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ about 7 fF, set by the mode bench at tt
+
+* output switches
+* For about 30 us after rst falls the integrator is cut off and holds the fast-mode level, while the
+* transconductor output sits on a copy of hold and the mirror settles to its slow-mode level. The
+* search therefore sees a frozen baseline, and the kick of the mode change never reaches the integrator.
+xsconn out conn hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, little channel charge
+xsconp out connb hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, cancels part of the NMOS charge
+xsdumpn out connb dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xsdumpp out conn dump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+
+* dump buffer, a follower of hold
+xbtail btail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 50 nA, ten times the kick current
+xb1 bload hold btail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for hold at 0.67 V at ss_cold
+xb2 dump dump btail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xbp1 bload bload vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xbp2 dump bload vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+
+* reconnection delay
+* The delay node is held at vdd while rst is high and falls at one reference unit (1 nA) after rst
+* falls. The inverters on it are long, because its edge is slow.
+xdpre delay rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so that it leaks well under the 1 nA sink at ff_hot
+xdsink delay ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit current cell
+xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF, 30 us at tt
+xdinvn delayb delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crossover current
+xdinvp delayb delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, trip point near mid-supply
+xnorp1 norstack rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+xnorp2 connb delayb norstack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+xnorn1 connb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xnorn2 connb delayb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xconnn conn connb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xconnp conn connb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
 
 * integrator, split between the rails
 * Half of the capacitance returns to vss so that the supply ramp leaves hold near mid-supply, close to
