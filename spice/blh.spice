@@ -58,8 +58,12 @@ xm1 casm vbl tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xm2 cash sense tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the device above
 xc1 mir vbl casm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode at vbl, lvt leaves the pair 0.15 V, gm/ID 30
 xc2 out vbl cash vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps the offset the same in both modes
-xp1 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 17, long for gain
-xp2 out mir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xp1 mirtop mir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 17, long for matching
+xp2 outtop mir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+* The mirror node moves by 0.17 V between the modes while the output stays near VBL, so the mirror is
+* a self-cascode. Its lower devices hold both upper drains about 0.2 V below vdd in either mode.
+xq1 mir mir mirtop vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 64 times the W/L of the upper device
+xq2 out mir outtop vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the device above
 
 * mode change compensation
 * When rst falls the mirror gates must rise by about 0.17 V, and the charge that lifts them passes
@@ -73,17 +77,20 @@ xck rstb mir sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ about 7 fF, set by the mod
 * For about 30 us after rst falls the integrator is cut off and holds the fast-mode level, while the
 * transconductor output sits on a copy of hold and the mirror settles to its slow-mode level. The
 * search therefore sees a frozen baseline, and the kick of the mode change never reaches the integrator.
-xsconn out conn hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, little channel charge
-xsconp out connb hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, cancels part of the NMOS charge
+xsconn out conn hold vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ short for little channel charge, twice the dummy width
+xsconp out connb hold vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the device above
+* The half-width dummies on hold take back the charge that the switches leave there as they open.
+xsdumn hold connb hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the switch width
+xsdump hold conn hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the switch width
 xsdumpn out connb dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xsdumpp out conn dump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * dump buffer, a follower of hold
 xbtail btail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 50 nA, ten times the kick current
-xb1 bload hold btail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for hold at 0.67 V at ss_cold
-xb2 dump dump btail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
-xbp1 bload bload vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
-xbp2 dump bload vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xb1 bload hold btail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for hold near VBL at ss_cold, long against drain-voltage offset
+xb2 dump dump btail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the device above
+xbp1 bload bload vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load, long against drain-voltage offset
+xbp2 dump bload vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 
 * reconnection delay
 * The delay node is held at vdd while rst is high and falls at one reference unit (1 nA) after rst
@@ -108,10 +115,24 @@ xcint hold vdd sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7 $ about 0.8 pF, half of 
 xcinl hold vss sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7 $ about 0.8 pF, tau about 140 us at tt with the loop gain of the shaper
 
 * injection into the summing node
-* Two nA-level drains with gigaohm output resistance replace the 10 MOhm resistor, and their shot noise
-* equals the thermal noise of about 6.5 MOhm.
-xpinj blh hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 17, 68 nS at 4 nA
-xsink blh sref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks 4 nA, the most negative correction
+* An NMOS pair steers a 21 nA tail between the summing node and vdd against a 10.5 nA source, so the
+* correction spans about +-10 nA, enough for the shaper's offsets over R1 at four sigma. A single
+* PMOS on hold, tried first, changed its gain exponentially with the correction and left the loop ten
+* times slower in some mismatch samples.
+xis1 isrc1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, 10.5 nA, half the main reference
+xis2 isrc2 vbp isrc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xis3 isrc3 vbp isrc2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xis4 blh vbp isrc3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+* Each side is four lvt devices in series, because the kit bins lvt no longer than 8 um.
+xninj1 blh hold inj1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ moderate inversion for a wide linear range and about 40 nS at balance
+xninj2 inj1 hold inj2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xninj3 inj2 hold inj3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xninj4 inj3 hold itail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xndump1 vdd vbl dump1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above, hold settles near VBL
+xndump2 dump1 vbl dump2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xndump3 dump2 vbl dump3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xndump4 dump3 vbl itail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xitail itail sref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 21 nA, five sink reference cells
 
 * sink reference, apart from the tail's so that the mode switch does not disturb it
 xpsr1 sstack vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 21 nA, as the main reference
