@@ -48,7 +48,7 @@ xtf16 fast ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 p
 xtf17 fast ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 xtf18 fast ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 xtf19 fast ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
-xsw tail rst fast vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long enough to leak well under the slow tail in the off state
+xsw tail rstd fast vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long enough to leak well under the slow tail in the off state
 
 * loop probe, zero volts, where the loop bench injects its test signals
 vloop vsh sense dc 0
@@ -71,39 +71,67 @@ xq2 out mir outtop vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 * supplies most of that charge directly, and the output is parked on the dump node meanwhile.
 xirn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xirp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum size, logic
-xck rstb mir sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ about 7 fF, set by the mode bench at tt
+xck rstdb mir sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ about 7 fF, set by the mode bench at tt
+
+* mode change delay
+* The tail and the compensation follow rst about 200 ns late, so the slow switches to hold are open
+* before the kick starts.
+xdl1n rstdb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1 uA
+xdl1p rstdb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1 uA
+xcdl1 rstdb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF
+xdl2n rstd rstdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xdl2p rstd rstdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xcdl2 rstd vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF
 
 * output switches
-* For about 30 us after rst falls the integrator is cut off and holds the fast-mode level, while the
+* For about 50 us after rst falls the integrator is cut off and holds the fast-mode level, while the
 * transconductor output sits on a copy of hold and the mirror settles to its slow-mode level. The
 * search therefore sees a frozen baseline, and the kick of the mode change never reaches the integrator.
-xsconn out conn hold vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ short for little channel charge, twice the dummy width
-xsconp out connb hold vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the device above
-* The half-width dummies on hold take back the charge that the switches leave there as they open.
-xsdumn hold connb hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the switch width
-xsdump hold conn hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the switch width
+* The switches to hold have slow gate edges, so their channel charge flows to hold, which is the low
+* impedance, and full-width dummies on hold take it back at both edges.
+xsconn out connslow hold vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ short for little channel charge
+xsconp out connslowb hold vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the device above
+xsdumn hold connslowb hold vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ full switch width
+xsdump hold connslow hold vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ full switch width
 xsdumpn out connb dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xsdumpp out conn dump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
+* slow gate drive, edges of about 100 ns
+xslown connslow connb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1 uA
+xslowp connslow connb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1 uA
+xslowbn connslowb conn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xslowbp connslowb conn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xcslow connslow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF
+xcslowb connslowb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF
+
 * dump buffer, a follower of hold
+* Its offset sets the charge that the output node brings back to hold when it reconnects, so the pair
+* is large and the mirror is a self-cascode, as in the transconductor.
 xbtail btail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 50 nA, ten times the kick current
-xb1 bload hold btail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for hold near VBL at ss_cold, long against drain-voltage offset
-xb2 dump dump btail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the device above
-xbp1 bload bload vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load, long against drain-voltage offset
-xbp2 dump bload vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xb1 bload hold btail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for hold near VBL at ss_cold, area for 0.8 mV offset
+xb2 dump dump btail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the device above
+xbp1 bloadtop bload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, area for matching
+xbp2 dumptop bload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the device above
+xbq1 bload bload bloadtop vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ self-cascode, 32 times the W/L of the upper device
+xbq2 dump bload dumptop vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the device above
 
 * reconnection delay
 * The delay node is held at vdd while rst is high and falls at one reference unit (1 nA) after rst
-* falls. The inverters on it are long, because its edge is slow.
+* falls. The first inverter on it is long, because its edge is slow, and two more square the edge so
+* that the switches close as fast as they open.
 xdpre delay rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so that it leaks well under the 1 nA sink at ff_hot
 xdsink delay ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit current cell
 xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF, 30 us at tt
 xdinvn delayb delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crossover current
 xdinvp delayb delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, trip point near mid-supply
+xdsq1n delaysq delayb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic, squares the edge
+xdsq1p delaysq delayb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+xdsq2n delayend delaysq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xdsq2p delayend delaysq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
 xnorp1 norstack rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
-xnorp2 connb delayb norstack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+xnorp2 connb delayend norstack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
 xnorn1 connb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
-xnorn2 connb delayb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xnorn2 connb delayend vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
 xconnn conn connb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
 xconnp conn connb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
 
