@@ -76,10 +76,10 @@ xck rstdb mir sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ about 7 fF, set by the mo
 * mode change delay
 * The tail and the compensation follow rst about 200 ns late, so the slow switches to hold are open
 * before the kick starts.
-xdl1n rstdb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1 uA
+xdl1n rstdb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1 uA, the kit model gives NaN at l=20 at ss_cold
 xdl1p rstdb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1 uA
 xcdl1 rstdb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF
-xdl2n rstd rstdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xdl2n rstd rstdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xdl2p rstd rstdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xcdl2 rstd vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF
 
@@ -97,9 +97,9 @@ xsdumpn out connb dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xsdumpp out conn dump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * slow gate drive, edges of about 100 ns
-xslown connslow connb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1 uA
+xslown connslow connb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1 uA
 xslowp connslow connb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1 uA
-xslowbn connslowb conn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xslowbn connslowb conn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xslowbp connslowb conn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xcslow connslow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF
 xcslowb connslowb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF
