@@ -34,7 +34,7 @@ cload_vsh vsh 0 100f $ estimate of the disc and PD gates, which this bench leave
 
 .control
 set num_threads=1
-save v(vsh) v(vbl) v(vdd) v(rst) v(xcsa.shortgate) v(xblh.hold) v(xblh.conn)
+save v(vsh) v(vbl) v(vdd) v(rst) v(xcsa.shortgate) v(xblh.conn)
 tran 20n 650u 0 200n uic
 let baseline = v(vsh) - v(vbl)
 
