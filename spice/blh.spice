@@ -71,12 +71,13 @@ xq2 out mir outtop vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 * supplies most of that charge directly, and the output is parked on the dump node meanwhile.
 xirn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xirp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum size, logic
-xck rstdb mir sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ about 7 fF, set by the mode bench at tt
+xck rstdb mir sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ about 7 fF, lifts the mirror gates at once so that they settle while the output is parked
 
 * mode change delay
 * The tail and the compensation follow rst about 200 ns late, so the slow switches to hold are open
-* before the kick starts.
-xdl1n rstdb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1 uA, the kit model gives NaN at l=20 at ss_cold
+* before the kick starts. The weak inverters are 16 um long, because the kit's nfet model gives NaN at
+* 20 um at ss_cold.
+xdl1n rstdb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1 uA
 xdl1p rstdb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1 uA
 xcdl1 rstdb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF
 xdl2n rstd rstdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
@@ -140,7 +141,7 @@ xconnp conn connb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 * its operating point. Referred to vdd alone, hold started at vdd with the injector off and had to slew
 * about 0.9 V at 13 mV/us, which took longer than the reset.
 xcint hold vdd sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7 $ about 0.8 pF, half of the integrator
-xcinl hold vss sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7 $ about 0.8 pF, tau about 140 us at tt with the loop gain of the shaper
+xcinl hold vss sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7 $ about 0.8 pF, tau about 95 us at tt with the loop gain of the shaper
 
 * injection into the summing node
 * An NMOS pair steers a 21 nA tail between the summing node and vdd against a 10.5 nA source, so the
@@ -162,7 +163,7 @@ xndump3 dump2 vbl dump3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.
 xndump4 dump3 vbl itail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xitail itail sref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 21 nA, five sink reference cells
 
-* sink reference, apart from the tail's so that the mode switch does not disturb it
+* injector reference, apart from the transconductor's so that the mode switch does not disturb it
 xpsr1 sstack vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 21 nA, as the main reference
 xpsr2 sref vbp sstack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xds0 sref sref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit current cell, long for matching
