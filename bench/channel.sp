@@ -51,10 +51,11 @@ echo "small_a_mv = $&small_a_mv"
 echo "small_b_mv = $&small_b_mv"
 
 * threshold error
-* The threshold node is read 50 ns before the flag's 50% point, because the flag's own edge then
-* switches the hysteresis onto the threshold node.
-meas tran t_flag when v(flag)=$&half rise=1 td=215u
-let t_read = t_flag - 50n
+* The threshold node is read 20 ns before the flag reaches 10% of the supply, because the flag's own
+* edge then switches the hysteresis onto the threshold node.
+let tenth = supply / 10
+meas tran t_flag when v(flag)=$&tenth rise=1 td=215u
+let t_read = t_flag - 20n
 meas tran thr_at_flag find v(x1.xdisc.thr) at=$&t_read
 meas tran vbl_at_flag find v(x1.vbl) at=$&t_read
 let threshold_mv = (thr_at_flag - vbl_at_flag) * 1000

@@ -5,11 +5,15 @@ locus-peak front-end start-up and baseline at calibration
 .include $ROOT/spice/blh.spice
 
 * The reset pulse has the minimum width from the end of the supply ramp, as in the channel fixture.
-.param t_release=125u
+* With mid_reset=1 a second pulse of the same width starts 8 us after the first one ends, in the
+* middle of the search, and the figures refer to its end.
+.param t_release=125u width=120u mid_reset=0
+.param t_again={t_release+8u} t_last={t_release+8u+width}
 
 * supply ramp with reset high from the start, through 50 Ohm with 1 ns edges
 vdd vdd 0 pwl(0 0 5u {vdd})
-vrst rst_source 0 pwl(0 0 5u {vdd} {t_release} {vdd} {t_release+1n} 0)
+vrst rst_source 0 pwl(0 0 5u {vdd} {t_release} {vdd} {t_release+1n} 0 {t_again} 0 {t_again+1n} {vdd*mid_reset}
++ {t_last} {vdd*mid_reset} {t_last+1n} 0)
 rrst rst_source rst 50
 
 * reference current with 10 MOhm in parallel, and the sensor
@@ -35,14 +39,14 @@ cload_vsh vsh 0 100f $ estimate of the disc and PD gates, which this bench leave
 .control
 set num_threads=1
 save v(vsh) v(vbl) v(vdd) v(rst) v(xcsa.shortgate) v(xblh.conn)
-tran 20n 650u 0 200n uic
+tran 20n 780u 0 200n uic
 let baseline = v(vsh) - v(vbl)
 
 * find the release of the Cf short and the fall of rst
 meas tran supply find v(vdd) at=20u
 let half = supply / 2
-meas tran t_short_off when v(xcsa.shortgate)=$&half fall=1
-meas tran t_rst when v(rst)=$&half fall=1
+meas tran t_short_off when v(xcsa.shortgate)=$&half fall=last
+meas tran t_rst when v(rst)=$&half fall=last
 let release_lead_us = (t_rst - t_short_off) * 1e6
 echo "release_lead_us = $&release_lead_us"
 
