@@ -152,15 +152,19 @@ xis1 isrc1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.
 xis2 isrc2 vbp isrc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xis3 isrc3 vbp isrc2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xis4 blh vbp isrc3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
-* Each side is four lvt devices in series, because the kit bins lvt no longer than 8 um.
-xninj1 blh hold inj1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ moderate inversion for a wide linear range and about 40 nS at balance
+* Each side is six lvt devices in series, because the kit bins lvt no longer than 8 um.
+xninj1 blh hold inj1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ moderate inversion for a wide linear range and about 30 nS at balance
 xninj2 inj1 hold inj2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xninj3 inj2 hold inj3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
-xninj4 inj3 hold itail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xninj4 inj3 hold inj4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xninj5 inj4 hold inj5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xninj6 inj5 hold itail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xndump1 vdd vbl dump1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above, hold settles near VBL
 xndump2 dump1 vbl dump2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xndump3 dump2 vbl dump3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
-xndump4 dump3 vbl itail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xndump4 dump3 vbl dump4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xndump5 dump4 vbl dump5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xndump6 dump5 vbl itail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xitail itail sref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 21 nA, five sink reference cells
 
 * injector reference, apart from the transconductor's so that the mode switch does not disturb it
