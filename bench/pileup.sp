@@ -1,7 +1,7 @@
 locus-peak second event before the read
 .include $ROOT/spice/channel.spice
 
-.param t_release=55u clock_cycles=200
+.param t_release=125u clock_cycles=200
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
 .param ithr_leak=85n ithr_event={40n+ithr_leak} ithr_cal={2u+ithr_leak}

@@ -1,7 +1,7 @@
 locus-peak reset in the middle of the search
 .include $ROOT/spice/channel.spice
 
-.param t_release=55u t_width=55u
+.param t_release=125u t_width=120u
 .param t_again={t_release+17u} t_middle={t_again+t_width+8u} t_last={t_middle+t_width}
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
