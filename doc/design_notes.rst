@@ -182,6 +182,72 @@ Calibration ran in 9 us instead of 14.5 us
    rising edges, so the counters ran up to twice as fast.
    Fix: both thresholds of the input bridge are at half the supply, so there is no unknown band.
 
+Reset and calibration sequence
+------------------------------
+
+These notes come from the schematic with estimated wire loads, in runs of ``signoff sim`` on the
+front-end start-up bench (``frontend_startup``), ``loop_blh``, ``blh_mode`` and the channel bench.
+
+Baseline moving through the search
+   Symptom: with the first-cut holder and rst 80 us wide, the baseline at the end of the search was
+   0.50 mV (tt), 2.52 mV (ss_cold) and 0.51 mV (ff_hot) away from its level 500 us later
+   (``frontend_startup``).
+   Cause: the fast holder was still settling when rst fell, and about 8 fC of mirror-gate charge
+   reached the integrator at the mode change. The fixed 7 fF compensation capacitor cancelled it
+   at tt only, leaving +1.9 fC at ss_cold and -1.3 fC at ff_hot.
+   Fix: the Cf short acts only for the first 31 to 33 us of each reset, every rst pulse is at least
+   120 us wide, and the integrator is cut off from the transconductor from rst's fall until 41 to
+   67 us later, while the transconductor's output is parked on a follower of the hold node. At
+   80 us the shift was 1.48 mV at ss_cold. At 100 us it was 0.047 mV (ss_cold) and 0.081 mV
+   (ff_hot), and 120 us was chosen for margin.
+
+Holder's injector lost its gain over mismatch
+   Symptom: in a 4-sample run at tt, one sample's baseline sat 10 mV off and was still drifting,
+   and another sat 27 mV off with the integrator at a rail (``frontend_startup``).
+   Cause: the single PMOS injector's gain depends exponentially on its current, and the shaper's
+   offsets across R1 need several nA of correction.
+   Fix: an NMOS pair steers a 21 nA tail against a 10.5 nA source, a range of ±10 nA.
+
+Fast and slow equilibria differed
+   Symptom: a shift of 0.27 mV (tt) and 0.46 mV (ff_hot) between the baseline at the search and
+   the later one (``frontend_startup``).
+   Cause: the mirror gate moves by 0.17 V between the modes while the output stays near VBL, and
+   the mirror's output resistance is finite.
+   Fix: a self-cascoded mirror. The static difference between the modes is 0.023 to 0.029 mV
+   (``loop_blh``, three corners).
+
+Switch charge on the hold node
+   Symptom: the hold node stepped by -0.08 mV at the cut-off and +0.20 mV at the reconnection
+   (``frontend_startup``, ff_hot).
+   Cause: a closing switch draws all of its channel charge from the hold node, and an opening
+   one returns only about half, so a half-width dummy cannot cancel both edges.
+   Fix: gate edges of about 100 ns and full-width dummies. The tail switch and the compensation
+   capacitor act about 200 ns after rst, so the switches are open before the mode change starts.
+
+No reconnection at ff_hot
+   Symptom: the holder never reconnected to its integrator at ff_hot (``frontend_startup``).
+   Cause: the minimum-length precharge PMOS leaked more than the 1 nA that discharges the delay
+   node at 85 C.
+   Fix: the precharge device is 4 um long.
+
+NaN operating points at ss_cold
+   Symptom: ``frontend_startup`` stopped at its first time point with "timestep too small", and
+   ``loop_blh`` gave NaN node voltages, both at ss_cold.
+   Cause: the kit's nfet_01v8 model returns NaN at w = 0.42 um, l = 20 um at that corner.
+   Fix: the holder's long devices are 16 um wide.
+
+Holder's fast-mode margin
+   Symptom: 33.4 deg in fast mode at ss_cold (``loop_blh``).
+   Cause: the first differential injector had about twice the transconductance needed.
+   Fix: six lvt devices in series on each side, which give 52.6 deg.
+
+False operating points of the holder benches
+   Symptom: ``blh_mode`` at ss_cold and ff_hot stopped on res_xhigh_po's overflow, and
+   ``loop_blh`` in fast mode settled with the transconductor's pair off, the baseline 30 mV low.
+   Cause: free Newton starts.
+   Fix: the benches include ``bench/frontend_guess.spi``, with rail clamps and nodesets, and each
+   checks its operating point, including the tail, before it measures.
+
 Integration of the whole channel
 --------------------------------
 
