@@ -20,9 +20,9 @@ vrst rst_source 0 0
 rrst rst_source rst 50
 
 * front end
-xbias iref vbn vbp vbl vcsa_ref vgf vgz vdd_bias 0 bias
+xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd_bias 0 bias
 xcsa in vcsa vgf vbn vbp rst vdd_csa 0 csa
-xshaper vcsa vcsa_ref vgz blh vsh vbl vbn vbp vdd_shaper 0 shaper
+xshaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd_shaper 0 shaper
 
 * Mf copy between vcsa_ref and 5 mV below it, to read the reset resistance
 xmf_test mf_drain vgf vcsa_ref mf_drain sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -67,8 +67,8 @@ dhigh_xshaper_s1 xshaper.s1 vdd rail_clamp
 dlow_xshaper_s1 0 xshaper.s1 rail_clamp
 dhigh_vcsa_ref vcsa_ref vdd rail_clamp
 dlow_vcsa_ref 0 vcsa_ref rail_clamp
-dhigh_xshaper_reference xshaper.reference vdd rail_clamp
-dlow_xshaper_reference 0 xshaper.reference rail_clamp
+dhigh_vcsa_ref2 vcsa_ref2 vdd rail_clamp
+dlow_vcsa_ref2 0 vcsa_ref2 rail_clamp
 dhigh_xshaper_mid xshaper.mid vdd rail_clamp
 dlow_xshaper_mid 0 xshaper.mid rail_clamp
 dhigh_xshaper_plus xshaper.plus vdd rail_clamp
@@ -89,8 +89,8 @@ dlow_vcsa 0 vcsa rail_clamp
 * default gmin of 1 pS would mislead the solver, because the reset replicas run on tens of picoamperes,
 * and a 100 TOhm shunt on every node (10 fA at 1 V) keeps the first Newton steps from running away.
 .option gmin=1e-15 rshunt=1e14
-.nodeset v(vcsa_ref)={vdd-1} v(in)={vdd-1} v(vcsa)={vdd-1} v(blh)={vdd-1} v(vsh)=0.85 v(vbl)=0.85
-.nodeset v(xshaper.s1)={vdd-1} v(xshaper.mid)={vdd-1} v(xshaper.reference)={vdd-1} v(xshaper.plus)={vdd-0.95} v(xshaper.minus)={vdd-0.95}
+.nodeset v(vcsa_ref)={vdd-1} v(vcsa_ref2)={vdd-1} v(in)={vdd-1} v(vcsa)={vdd-1} v(blh)={vdd-1} v(vsh)=0.85 v(vbl)=0.85
+.nodeset v(xshaper.s1)={vdd-1} v(xshaper.mid)={vdd-1} v(xshaper.plus)={vdd-0.95} v(xshaper.minus)={vdd-0.95}
 
 .control
 set num_threads=1

@@ -18,9 +18,9 @@ vrst rst_source 0 0
 rrst rst_source rst 50
 
 * front end and baseline holder
-xbias iref vbn vbp vbl vcsa_ref vgf vgz vdd 0 bias
+xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd 0 bias
 xcsa in vcsa vgf vbn vbp rst vdd 0 csa
-xshaper vcsa vcsa_ref vgz blh vsh vbl vbn vbp vdd 0 shaper
+xshaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd 0 shaper
 xblh vsh_blh vbl rst blh vbn vbp vdd 0 blh
 
 * Tian probe at the shaper output, a low-impedance point, before the holder's input

@@ -17,7 +17,7 @@ csensor in 0 200f
 ileak 0 in 1p
 
 * bias
-xbias iref vbn vbp vbl vcsa_ref vgf vgz vdd 0 bias
+xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd 0 bias
 
 * amplifier, its feedback and reset switch copied from the csa cell, and the shaper as its load
 xamp in vcsa vbn vbp 0 vdd vdd 0 csa_amp
@@ -29,7 +29,7 @@ xrstbufn csa_rstgate csa_rstb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 
 xrstbufp csa_rstgate csa_rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmrst vcsa_fb csa_rstgate in 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmdummy in csa_rstb in 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xshaper vcsa vcsa_ref vgz blh vsh vbl vbn vbp vdd 0 shaper
+xshaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd 0 shaper
 
 * Tian probe between the amplifier output and its feedback network
 vprobe vcsa vcsa_fb dc 0 ac 1
@@ -70,8 +70,8 @@ dhigh_xshaper_s1 xshaper.s1 vdd rail_clamp
 dlow_xshaper_s1 0 xshaper.s1 rail_clamp
 dhigh_vcsa_ref vcsa_ref vdd rail_clamp
 dlow_vcsa_ref 0 vcsa_ref rail_clamp
-dhigh_xshaper_reference xshaper.reference vdd rail_clamp
-dlow_xshaper_reference 0 xshaper.reference rail_clamp
+dhigh_vcsa_ref2 vcsa_ref2 vdd rail_clamp
+dlow_vcsa_ref2 0 vcsa_ref2 rail_clamp
 dhigh_xshaper_mid xshaper.mid vdd rail_clamp
 dlow_xshaper_mid 0 xshaper.mid rail_clamp
 dhigh_xshaper_plus xshaper.plus vdd rail_clamp
@@ -96,8 +96,8 @@ dlow_vcsa 0 vcsa rail_clamp
 * default gmin of 1 pS would mislead the solver, because the reset replicas run on tens of picoamperes,
 * and a 100 TOhm shunt on every node (10 fA at 1 V) keeps the first Newton steps from running away.
 .option gmin=1e-15 rshunt=1e14
-.nodeset v(vcsa_ref)={vdd-1} v(in)={vdd-1} v(vcsa)={vdd-1} v(blh)={vdd-1} v(vsh)=0.85 v(vbl)=0.85
-.nodeset v(xshaper.s1)={vdd-1} v(xshaper.mid)={vdd-1} v(xshaper.reference)={vdd-1} v(xshaper.plus)={vdd-0.95} v(xshaper.minus)={vdd-0.95}
+.nodeset v(vcsa_ref)={vdd-1} v(vcsa_ref2)={vdd-1} v(in)={vdd-1} v(vcsa)={vdd-1} v(blh)={vdd-1} v(vsh)=0.85 v(vbl)=0.85
+.nodeset v(xshaper.s1)={vdd-1} v(xshaper.mid)={vdd-1} v(xshaper.plus)={vdd-0.95} v(xshaper.minus)={vdd-0.95}
 
 
 .control

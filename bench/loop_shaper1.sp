@@ -17,7 +17,7 @@ csensor in 0 200f
 ileak 0 in 1p
 
 * bias
-xbias iref vbn vbp vbl vcsa_ref vgf vgz vdd 0 bias
+xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd 0 bias
 
 * charge amplifier
 xcsa in vcsa vgf vbn vbp rst vdd 0 csa

@@ -19,9 +19,9 @@ bshot 0 in i = v(shot) * sqrt(2 * 1.602177e-19 * 1e-12 / (4 * 1.380649e-23 * (te
 iq 0 in dc 0 ac 1 pulse(0 100n 2u 1n 1n 9n 1)
 
 * front end
-xbias iref vbn vbp vbl vcsa_ref vgf vgz vdd 0 bias
+xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd 0 bias
 xcsa in vcsa vgf vbn vbp rst vdd 0 csa
-xshaper vcsa vcsa_ref vgz blh vsh vbl vbn vbp vdd 0 shaper
+xshaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd 0 shaper
 xblh vsh vbl rst blh vbn vbp vdd 0 blh
 
 * reset low through 50 Ohm
@@ -53,8 +53,6 @@ rnoise_xcsa_xrdelay2 noise_xcsa_xrdelay2 0 1
 bnoise_xcsa_xrdelay2 xcsa.delayhalf xcsa.delayed i = v(noise_xcsa_xrdelay2) / sqrt(rsq_xhigh * 812.9408)
 rnoise_xshaper_xr1 noise_xshaper_xr1 0 1
 bnoise_xshaper_xr1 blh xshaper.s1 i = v(noise_xshaper_xr1) / sqrt(rsq_xhigh * 244.0408)
-rnoise_xshaper_xrf noise_xshaper_xrf 0 1
-bnoise_xshaper_xrf vcsa_ref xshaper.reference i = v(noise_xshaper_xrf) / sqrt(rsq_xhigh * 67.8408)
 rnoise_xshaper_xr2a noise_xshaper_xr2a 0 1
 bnoise_xshaper_xr2a xshaper.s1 xshaper.mid i = v(noise_xshaper_xr2a) / sqrt(rsq_xhigh * 6.1708)
 rnoise_xshaper_xr2b noise_xshaper_xr2b 0 1
@@ -62,7 +60,7 @@ bnoise_xshaper_xr2b xshaper.mid xshaper.plus i = v(noise_xshaper_xr2b) / sqrt(rs
 rnoise_xshaper_xr3a noise_xshaper_xr3a 0 1
 bnoise_xshaper_xr3a xshaper.plus vbl i = v(noise_xshaper_xr3a) / sqrt(rsq_xhigh * 458.7408)
 rnoise_xshaper_xr2c noise_xshaper_xr2c 0 1
-bnoise_xshaper_xr2c vcsa_ref xshaper.minus i = v(noise_xshaper_xr2c) / sqrt(rsq_xhigh * 67.8408)
+bnoise_xshaper_xr2c vcsa_ref2 xshaper.minus i = v(noise_xshaper_xr2c) / sqrt(rsq_xhigh * 67.8408)
 rnoise_xshaper_xr3b noise_xshaper_xr3b 0 1
 bnoise_xshaper_xr3b xshaper.minus vsh i = v(noise_xshaper_xr3b) / sqrt(rsq_xhigh * 458.7408)
 
@@ -104,8 +102,8 @@ dhigh_xshaper_s1 xshaper.s1 vdd rail_clamp
 dlow_xshaper_s1 0 xshaper.s1 rail_clamp
 dhigh_vcsa_ref vcsa_ref vdd rail_clamp
 dlow_vcsa_ref 0 vcsa_ref rail_clamp
-dhigh_xshaper_reference xshaper.reference vdd rail_clamp
-dlow_xshaper_reference 0 xshaper.reference rail_clamp
+dhigh_vcsa_ref2 vcsa_ref2 vdd rail_clamp
+dlow_vcsa_ref2 0 vcsa_ref2 rail_clamp
 dhigh_xshaper_mid xshaper.mid vdd rail_clamp
 dlow_xshaper_mid 0 xshaper.mid rail_clamp
 dhigh_xshaper_plus xshaper.plus vdd rail_clamp
@@ -126,8 +124,8 @@ dlow_vcsa 0 vcsa rail_clamp
 * default gmin of 1 pS would mislead the solver, because the reset replicas run on tens of picoamperes,
 * and a 100 TOhm shunt on every node (10 fA at 1 V) keeps the first Newton steps from running away.
 .option gmin=1e-15 rshunt=1e14
-.nodeset v(vcsa_ref)={vdd-1} v(in)={vdd-1} v(vcsa)={vdd-1} v(blh)={vdd-1} v(xshaper.s1)={vdd-1} v(xshaper.mid)={vdd-1}
-.nodeset v(xshaper.reference)={vdd-1} v(xshaper.plus)={vdd-0.95} v(xshaper.minus)={vdd-0.95} v(vsh)=0.85 v(vbl)=0.85
+.nodeset v(vcsa_ref)={vdd-1} v(vcsa_ref2)={vdd-1} v(in)={vdd-1} v(vcsa)={vdd-1} v(blh)={vdd-1} v(xshaper.s1)={vdd-1} v(xshaper.mid)={vdd-1}
+.nodeset v(xshaper.plus)={vdd-0.95} v(xshaper.minus)={vdd-0.95} v(vsh)=0.85 v(vbl)=0.85
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * Front-end bias
-.subckt bias iref vbn vbp vbl vcsa_ref vgf vgz vdd vss
+.subckt bias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd vss
 
 * reference unit
 * The baseline reference, its buffer and the replicas run on private copies of the biases (nbias and
@@ -53,6 +53,13 @@ xmn2 vcsa_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8
 xmp2 vcsa_ref vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38 $ input device density, gm/ID 16
 xcref vdd vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9 pF
 
+* second replica for the shaper's stage 2
+* The reference arm of stage 2 carries signal current, so it gets its own replica and leaves vcsa_ref,
+* which is stage 1's reference and the level of the Mf and Mz gates, undisturbed.
+xmn2b vcsa_ref2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two vbn units, 2 uA
+xmp2b vcsa_ref2 vcsa_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38 $ input device density, gm/ID 16
+xcref2 vdd vcsa_ref2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9 pF, 90 ns with the diode
+
 * picoampere reference
 xmp3 pico pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 43 nA, gm/ID 8
 xmn3 pico pico vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ deep weak inversion, gm/ID 26, so xmn4 and xmn5 scale by W/L
@@ -63,10 +70,22 @@ xmn3 pico pico vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58
 * the replicas pull the gates down over a few milliseconds. A weak Mz keeps the baseline within 2 mV
 * from the end of the reset, while the reset switch in the charge amplifier clears Cf.
 xmn4 vgf pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 pA
-xmrf vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=7 $ Mf replica, gm/ID 23
+xmrf0 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf replica, gm/ID 23, seven separate copies
+xmrf1 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrf2 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrf3 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrf4 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrf5 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrf6 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcvgf vgf vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 xmn5 vgz pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 pA
-xmrz vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=7 $ Mf replica, gm/ID 23
+xmrz0 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf replica, gm/ID 23, seven separate copies
+xmrz1 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrz2 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrz3 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrz4 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrz5 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrz6 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcvgz vgz vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, holds vgz against the output swing on the gates of Mz
 
 * baseline reference

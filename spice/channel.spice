@@ -10,9 +10,9 @@
 .subckt channel in iref ithr clk rst read pdo flag trim4 trim3 trim2 trim1 trim0 cal_done vdd vss
 
 * analog blocks
-xbias iref vbn vbp vbl vcsa_ref vgf vgz vdd vss bias
+xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd vss bias
 xcsa in vcsa vgf vbn vbp rst vdd vss csa
-xshaper vcsa vcsa_ref vgz blh vsh vbl vbn vbp vdd vss shaper
+xshaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd vss shaper
 xblh vsh vbl rst blh vbn vbp vdd vss blh
 xdisc vsh vbl ithr trim4 trim3 trim2 trim1 trim0 cal_done flag vbn vbp vdd vss disc
 xpd vsh flag cal_done read rst pdo vbl vbn vbp vdd vss peakdet

@@ -1,5 +1,5 @@
 * Pole-zero network and CR-RC2 shaper
-.subckt shaper vcsa vcsa_ref vgz blh vsh vbl vbn vbp vdd vss
+.subckt shaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd vss
 
 * pole-zero network
 xcz0 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
@@ -22,7 +22,26 @@ xcz16 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
 xcz17 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
 xcz18 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
 xcz19 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xmz vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=20 $ Mz, twenty copies of Mf
+xmz0 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ Mz, one of twenty copies of Mf, each its own mismatch draw
+xmz1 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz2 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz3 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz4 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz5 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz6 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz7 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz8 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz9 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz10 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz11 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz12 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz13 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz14 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz15 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz16 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz17 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz18 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz19 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * differentiator
 * R1 is shorter than the 0.5 us plan. A short tau_d against longer integrators makes the peak
@@ -32,16 +51,7 @@ xc1a blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
 xc1b blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
 xc1c blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
 xc1d blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
-xamp1 reference blh s1 vbp vdd vss shaper_amp1
-
-* stage 1 reference filter
-* The reference arm of stage 2 draws signal current from vcsa_ref, which would feed back into stage 1
-* through its reference input. Stage 1 takes its reference through this low-pass instead.
-xrf vcsa_ref reference vss sky130_fd_pr__res_xhigh_po_0p35 l=67.9 $ 500 kOhm, 5 us with 10 pF
-xcf1 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF, lvt stays inverted at 0.52 V
-xcf2 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF
-xcf3 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF
-xcf4 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF
+xamp1 vcsa_ref blh s1 vbp vdd vss shaper_amp1
 
 * integrators, signal arm
 * Two RC sections on grounded MOS capacitors. The second section has ten times the impedance of the
@@ -56,7 +66,7 @@ xcb vdd plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=9.3 ad=2.9 as=2.9 pd=20.
 xr3a plus vbl vss sky130_fd_pr__res_xhigh_po_0p35 l=458.8 $ R3 3.38 MOhm, sets the gain to 200 mV/fC
 
 * reference arm and feedback
-xr2c vcsa_ref minus vss sky130_fd_pr__res_xhigh_po_0p35 l=67.9 $ R2 500 kOhm
+xr2c vcsa_ref2 minus vss sky130_fd_pr__res_xhigh_po_0p35 l=67.9 $ R2 500 kOhm
 xr3b minus vsh vss sky130_fd_pr__res_xhigh_po_0p35 l=458.8 $ R3 3.38 MOhm
 xc3 minus vsh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 0.17 us, ends the wideband gain on the noise of R2 and amp2
 xamp2 plus minus vsh vbp vdd vss shaper_amp2
