@@ -39,30 +39,10 @@ cw_vbl vbl 0 60f $ wire load estimate, VBL to every block
 * The kit draws each body as a behavioural resistor, which .noise treats as noiseless, so each one
 * gets a parallel 4kT/R current made from a 1 Ohm resistor. DC and transient runs see no change.
 .param rsq_xhigh = {sw_sky130_fd_pr__res_xhigh_po_rs / 0.271152}
-rnoise_xbias_xrbn noise_xbias_xrbn 0 1
-bnoise_xbias_xrbn iref xbias.nbias i = v(noise_xbias_xrbn) / sqrt(rsq_xhigh * 270.9408)
-rnoise_xcsa_xamp_xrd2 noise_xcsa_xamp_xrd2 0 1
-bnoise_xcsa_xamp_xrd2 vdd xcsa.xamp.refsrc i = v(noise_xcsa_xamp_xrd2) / sqrt(rsq_xhigh * 40.6408)
-rnoise_xcsa_xamp_xr3 noise_xcsa_xamp_xr3 0 1
-bnoise_xcsa_xamp_xr3 xcsa.xamp.refgate xcsa.xamp.loadgate i = v(noise_xcsa_xamp_xr3) / sqrt(rsq_xhigh * 270.9408)
-rnoise_xcsa_xamp_xr2 noise_xcsa_xamp_xr2 0 1
-bnoise_xcsa_xamp_xr2 xcsa.xamp.casbias xcsa.xamp.casgate i = v(noise_xcsa_xamp_xr2) / sqrt(rsq_xhigh * 67.8408)
 rnoise_xcsa_xrdelay1 noise_xcsa_xrdelay1 0 1
 bnoise_xcsa_xrdelay1 rst xcsa.delayhalf i = v(noise_xcsa_xrdelay1) / sqrt(rsq_xhigh * 812.9408)
 rnoise_xcsa_xrdelay2 noise_xcsa_xrdelay2 0 1
 bnoise_xcsa_xrdelay2 xcsa.delayhalf xcsa.delayed i = v(noise_xcsa_xrdelay2) / sqrt(rsq_xhigh * 812.9408)
-rnoise_xshaper_xr1 noise_xshaper_xr1 0 1
-bnoise_xshaper_xr1 blh xshaper.s1 i = v(noise_xshaper_xr1) / sqrt(rsq_xhigh * 244.0408)
-rnoise_xshaper_xr2a noise_xshaper_xr2a 0 1
-bnoise_xshaper_xr2a xshaper.s1 xshaper.mid i = v(noise_xshaper_xr2a) / sqrt(rsq_xhigh * 6.1708)
-rnoise_xshaper_xr2b noise_xshaper_xr2b 0 1
-bnoise_xshaper_xr2b xshaper.mid xshaper.plus i = v(noise_xshaper_xr2b) / sqrt(rsq_xhigh * 61.6408)
-rnoise_xshaper_xr3a noise_xshaper_xr3a 0 1
-bnoise_xshaper_xr3a xshaper.plus vbl i = v(noise_xshaper_xr3a) / sqrt(rsq_xhigh * 458.7408)
-rnoise_xshaper_xr2c noise_xshaper_xr2c 0 1
-bnoise_xshaper_xr2c vcsa_ref2 xshaper.minus i = v(noise_xshaper_xr2c) / sqrt(rsq_xhigh * 67.8408)
-rnoise_xshaper_xr3b noise_xshaper_xr3b 0 1
-bnoise_xshaper_xr3b xshaper.minus vsh i = v(noise_xshaper_xr3b) / sqrt(rsq_xhigh * 458.7408)
 
 * inputs of the blocks on vsh
 cload_vsh vsh 0 100f $ estimate of the disc and PD gates, which this bench leaves out
@@ -140,7 +120,7 @@ noise v(vsh) iq dec 20 1 100meg 1
 setplot noise2
 let vrms = onoise_total
 let noise_uv = vrms * 1e6
-let r1_uv = onoise_total_rnoise_xshaper_xr1 * 1e6
+let r1_uv = onoise_total_r.xshaper.xr1.x0.rbody * 1e6
 let rsink_uv = onoise_total_r.xcsa.xamp.xrs.x0.rbody * 1e6
 echo "noise_uv = $&noise_uv"
 echo "r1_noise_uv = $&r1_uv"

@@ -6,7 +6,7 @@
 * pbias). The shared lines vbn and vbp are separate diodes fed from these copies through drains, so
 * charge that another block puts on a shared line does not reach VBL.
 xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the vbn unit itself, gm/ID 17
-xrbn iref nbias vss sky130_fd_pr__res_xhigh_po_0p35 l=271 $ 2 MOhm, carries no DC current
+xrbn iref nbias vss sky130_fd_pr__res_high_po_0p35 l=2005.25 $ 2 MOhm, carries no DC current
 xcnbias vss nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7 pF, 5 us, settles within the reset
 
 * pbias unit
@@ -69,6 +69,10 @@ xmn3 pico pico vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58
 * voltage. The gate capacitors return to vcsa_ref, so the supply ramp leaves Mf and Mz nearly off and
 * the replicas pull the gates down over a few milliseconds. A weak Mz keeps the baseline within 2 mV
 * from the end of the reset, while the reset switch in the charge amplifier clears Cf.
+* The gate-to-well capacitance of Mz couples the output swing into vgz twenty times more strongly than
+* into vgf, so Mz conducts more than Mf during a large pulse and leaves a positive tail. The baseline
+* holder leaves a negative one of about 1 mV after 2 fC. xcvgz is sized so that the two stay within
+* 1 mV together at every corner, and a larger one would leave the holder's undershoot alone.
 xmn4 vgf pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 pA
 xmrf0 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf replica, gm/ID 23, seven separate copies
 xmrf1 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -77,7 +81,7 @@ xmrf3 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 
 xmrf4 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrf5 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrf6 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcvgf vgf vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+xcvgf vgf vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xmn5 vgz pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 pA
 xmrz0 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf replica, gm/ID 23, seven separate copies
 xmrz1 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -86,7 +90,7 @@ xmrz3 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 
 xmrz4 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrz5 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrz6 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcvgz vgz vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, holds vgz against the output swing on the gates of Mz
+xcvgz vgz vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 3 pF, see above
 
 * baseline reference
 * VBL is one NMOS gate-source voltage at a low gm/ID, so it stays 0.2 V above the vbn unit's gate

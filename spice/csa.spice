@@ -57,17 +57,27 @@ xm4 load loadgate loadsrc vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9
 xm5 vcsa loadgate load vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ self-cascode, gm/ID 17, leaves 0.29 V across xm4
 
 * load reference
-xrd2 vdd refsrc vss sky130_fd_pr__res_xhigh_po_0p35 l=40.7 $ 300 kOhm, ten times xrd
+* Ten copies of xrd in series, so the load reference follows xrd exactly over temperature and corner.
+xrd2_0 vdd refsrc_1 vss sky130_fd_pr__res_high_po_0p35 l=30 $ xrd copy, 300 kOhm in all
+xrd2_1 refsrc_1 refsrc_2 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd2_2 refsrc_2 refsrc_3 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd2_3 refsrc_3 refsrc_4 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd2_4 refsrc_4 refsrc_5 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd2_5 refsrc_5 refsrc_6 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd2_6 refsrc_6 refsrc_7 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd2_7 refsrc_7 refsrc_8 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd2_8 refsrc_8 refsrc_9 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd2_9 refsrc_9 refsrc vss sky130_fd_pr__res_high_po_0p35 l=30
 xm6 refgate refgate refsrc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ xm4 / 10
 xm7 refgate vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit
-xr3 refgate loadgate vss sky130_fd_pr__res_xhigh_po_0p35 l=271 $ 2 MOhm
+xr3 refgate loadgate vss sky130_fd_pr__res_high_po_0p35 l=2005.25 $ 2 MOhm
 xc3 vdd loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 pF, 8 us
 xs3 refgate settle loadgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass while settle is high
 
 * cascode bias
 xm9 casbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit
 xm8 casbias casbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 5, puts the folding node at 0.25 V
-xr2 casbias casgate vss sky130_fd_pr__res_xhigh_po_0p35 l=67.9 $ 500 kOhm
+xr2 casbias casgate vss sky130_fd_pr__res_high_po_0p35 l=500.59 $ 500 kOhm
 xc2a vss casgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 pF
 xc2b vss casgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 pF, 6 us, the gate sees only 8 kOhm of degeneration
 xs2 casbias settle casgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass while settle is high
