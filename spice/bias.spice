@@ -81,7 +81,7 @@ xmrf3 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 
 xmrf4 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrf5 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrf6 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcvgf vgf vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcvgf vgf vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 xmn5 vgz pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 pA
 xmrz0 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf replica, gm/ID 23, seven separate copies
 xmrz1 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -90,7 +90,7 @@ xmrz3 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 
 xmrz4 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrz5 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrz6 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcvgz vgz vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 3 pF, see above
+xcvgz vgz vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF, sets the large-pulse tail
 
 * baseline reference
 * VBL is one NMOS gate-source voltage at a low gm/ID, so it stays 0.2 V above the vbn unit's gate
