@@ -72,7 +72,7 @@ xmn3 pico pico vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58
 * The gate-to-well capacitance of Mz couples the output swing into vgz twenty times more strongly than
 * into vgf, so Mz conducts more than Mf during a large pulse and leaves a positive tail. The baseline
 * holder leaves a negative one of about 1 mV after 2 fC. xcvgz is sized so that the two stay within
-* 1 mV together at every corner, and a larger one would leave the holder's undershoot alone.
+* 1 mV together at every corner. A larger xcvgz would leave the holder's undershoot on its own.
 xmn4 vgf pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 pA
 xmrf0 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf replica, gm/ID 23, seven separate copies
 xmrf1 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
