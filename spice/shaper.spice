@@ -45,8 +45,9 @@ xmz19 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.12
 
 * differentiator
 * R1 is shorter than the 0.5 us plan. A short tau_d against longer integrators makes the peak
-* factor follow the MIM corner more closely, which cancels more of the 1/Cf spread.
-xr1 blh s1 vss sky130_fd_pr__res_high_po_0p35 l=1804.63 $ R1 1.8 MOhm, tau_d 0.36 us
+* factor follow the MIM corner more closely, which cancels more of the 1/Cf spread. Every resistor
+* of the shaper is res_high_po, because ngspice drops the temperature coefficient of res_xhigh_po.
+xr1 blh s1 vss sky130_fd_pr__res_high_po_0p35 l=1503.7 $ R1 1.5 MOhm, tau_d 0.3 us
 xc1a blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
 xc1b blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
 xc1c blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
@@ -57,18 +58,18 @@ xamp1 vcsa_ref blh s1 vbp vdd vss shaper_amp1
 * Two RC sections on grounded MOS capacitors. The second section has ten times the impedance of the
 * first, so the two poles stay within a factor of two of each other.
 xr2a s1 mid vss sky130_fd_pr__res_high_po_0p35 l=44.67 $ 45.5 kOhm
-xca1 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF, lvt stays inverted at 0.52 V
-xca2 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF
-xca3 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF
-xca4 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF
+xca1 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.7 pF, lvt stays inverted at 0.52 V, sets 1 us peaking with R1
+xca2 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xca3 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xca4 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xr2b mid plus vss sky130_fd_pr__res_high_po_0p35 l=454.95 $ 454.5 kOhm, R2 in all 500 kOhm
-xcb vdd plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=9.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.65 pF
-xr3a plus vbl vss sky130_fd_pr__res_high_po_0p35 l=3393.56 $ R3 3.38 MOhm, sets the gain to 200 mV/fC
+xcb vdd plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=9.77 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.68 pF
+xr3a plus vbl vss sky130_fd_pr__res_high_po_0p35 l=4332.3 $ R3 4.32 MOhm, centres the gain between the capacitor corners
 
 * reference arm and feedback
 xr2c vcsa_ref2 minus vss sky130_fd_pr__res_high_po_0p35 l=500.99 $ R2 500 kOhm
-xr3b minus vsh vss sky130_fd_pr__res_high_po_0p35 l=3393.56 $ R3 3.38 MOhm
-xc3 minus vsh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 0.17 us, ends the wideband gain on the noise of R2 and amp2
+xr3b minus vsh vss sky130_fd_pr__res_high_po_0p35 l=4332.3 $ R3 4.32 MOhm
+xc3 minus vsh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 0.22 us, ends the wideband gain on the noise of R2 and amp2
 xamp2 plus minus vsh vbp vdd vss shaper_amp2
 
 .ends shaper
