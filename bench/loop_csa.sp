@@ -3,10 +3,6 @@ locus-peak charge amplifier loop
 .include $ROOT/spice/csa.spice
 .include $ROOT/spice/shaper.spice
 
-* reset low through 50 Ohm
-vrst rst_source 0 0
-rrst rst_source rst 50
-
 * supply and reference current with 10 MOhm in parallel
 vdd vdd 0 {vdd}
 iref 0 iref 1u
@@ -16,24 +12,18 @@ rref iref 0 10meg
 csensor in 0 200f
 ileak 0 in 1p
 
-* bias
-xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd 0 bias
+* reset low through 50 Ohm
+vrst rst_source 0 0
+rrst rst_source rst 50
 
-* amplifier, its feedback and reset switch copied from the csa cell, and the shaper as its load
-xamp in vcsa vbn vbp 0 vdd vdd 0 csa_amp
-xcf in vcsa_fb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cf 50 fF, the unit cell of Cz and C1
-xmf vcsa_fb vgf in vcsa_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf, 1.7 GOhm at tt, long for the least current at ff_hot
-xrstinvn csa_rstb rst 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrstinvp csa_rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrstbufn csa_rstgate csa_rstb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrstbufp csa_rstgate csa_rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmrst vcsa_fb csa_rstgate in 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmdummy in csa_rstb in 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* front end
+xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd 0 bias
+xcsa in vcsa vgf vbn vbp rst vdd 0 csa
 xshaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd 0 shaper
 
-* Tian probe between the amplifier output and its feedback network
-vprobe vcsa vcsa_fb dc 0 ac 1
-iprobe 0 vcsa dc 0 ac 0
+* Tian probe at the amplifier output inside the csa cell, with the feedback, the reset switch and
+* the shaper on the far side
+iprobe 0 xcsa.xamp.drive dc 0 ac 0
 
 * wire loads and the inputs on vsh
 cw_in in 0 30f $ wire load estimate, bump to CSA gate
@@ -54,16 +44,24 @@ dhigh_vbn vbn vdd rail_clamp
 dlow_vbn 0 vbn rail_clamp
 dhigh_xbias_nbias xbias.nbias vdd rail_clamp
 dlow_xbias_nbias 0 xbias.nbias rail_clamp
-dhigh_xamp_refsrc xamp.refsrc vdd rail_clamp
-dlow_xamp_refsrc 0 xamp.refsrc rail_clamp
-dhigh_xamp_refgate xamp.refgate vdd rail_clamp
-dlow_xamp_refgate 0 xamp.refgate rail_clamp
-dhigh_xamp_loadgate xamp.loadgate vdd rail_clamp
-dlow_xamp_loadgate 0 xamp.loadgate rail_clamp
-dhigh_xamp_casbias xamp.casbias vdd rail_clamp
-dlow_xamp_casbias 0 xamp.casbias rail_clamp
-dhigh_xamp_casgate xamp.casgate vdd rail_clamp
-dlow_xamp_casgate 0 xamp.casgate rail_clamp
+dhigh_xcsa_delayhalf xcsa.delayhalf vdd rail_clamp
+dlow_xcsa_delayhalf 0 xcsa.delayhalf rail_clamp
+dhigh_xcsa_delayed xcsa.delayed vdd rail_clamp
+dlow_xcsa_delayed 0 xcsa.delayed rail_clamp
+dhigh_xcsa_xamp_refsrc xcsa.xamp.refsrc vdd rail_clamp
+dlow_xcsa_xamp_refsrc 0 xcsa.xamp.refsrc rail_clamp
+dhigh_xcsa_xamp_refgate xcsa.xamp.refgate vdd rail_clamp
+dlow_xcsa_xamp_refgate 0 xcsa.xamp.refgate rail_clamp
+dhigh_xcsa_xamp_loadgate xcsa.xamp.loadgate vdd rail_clamp
+dlow_xcsa_xamp_loadgate 0 xcsa.xamp.loadgate rail_clamp
+dhigh_xcsa_xamp_casbias xcsa.xamp.casbias vdd rail_clamp
+dlow_xcsa_xamp_casbias 0 xcsa.xamp.casbias rail_clamp
+dhigh_xcsa_xamp_casgate xcsa.xamp.casgate vdd rail_clamp
+dlow_xcsa_xamp_casgate 0 xcsa.xamp.casgate rail_clamp
+dhigh_rst rst vdd rail_clamp
+dlow_rst 0 rst rail_clamp
+dhigh_xcsa_rstgate xcsa.rstgate vdd rail_clamp
+dlow_xcsa_rstgate 0 xcsa.rstgate rail_clamp
 dhigh_blh blh vdd rail_clamp
 dlow_blh 0 blh rail_clamp
 dhigh_xshaper_s1 xshaper.s1 vdd rail_clamp
@@ -82,10 +80,6 @@ dhigh_xshaper_minus xshaper.minus vdd rail_clamp
 dlow_xshaper_minus 0 xshaper.minus rail_clamp
 dhigh_vsh vsh vdd rail_clamp
 dlow_vsh 0 vsh rail_clamp
-dhigh_rst rst vdd rail_clamp
-dlow_rst 0 rst rail_clamp
-dhigh_csa_rstgate csa_rstgate vdd rail_clamp
-dlow_csa_rstgate 0 csa_rstgate rail_clamp
 dhigh_in in vdd rail_clamp
 dlow_in 0 in rail_clamp
 dhigh_vcsa vcsa vdd rail_clamp
@@ -96,9 +90,8 @@ dlow_vcsa 0 vcsa rail_clamp
 * default gmin of 1 pS would mislead the solver, because the reset replicas run on tens of picoamperes,
 * and a 100 TOhm shunt on every node (10 fA at 1 V) keeps the first Newton steps from running away.
 .option gmin=1e-15 rshunt=1e14
-.nodeset v(vcsa_ref)={vdd-1} v(vcsa_ref2)={vdd-1} v(in)={vdd-1} v(vcsa)={vdd-1} v(blh)={vdd-1} v(vsh)=0.85 v(vbl)=0.85
-.nodeset v(xshaper.s1)={vdd-1} v(xshaper.mid)={vdd-1} v(xshaper.plus)={vdd-0.95} v(xshaper.minus)={vdd-0.95}
-
+.nodeset v(vcsa_ref)={vdd-1} v(vcsa_ref2)={vdd-1} v(in)={vdd-1} v(vcsa)={vdd-1} v(blh)={vdd-1} v(xshaper.s1)={vdd-1} v(xshaper.mid)={vdd-1}
+.nodeset v(xshaper.plus)={vdd-0.95} v(xshaper.minus)={vdd-0.95} v(vsh)=0.85 v(vbl)=0.85
 
 .control
 set num_threads=1
@@ -106,14 +99,15 @@ op
 echo "out_dc_v = $&v(vcsa)"
 
 * Tian probe: voltage injection, then current injection
+alter v.xcsa.xamp.vloop acmag = 1
 ac dec 40 10 1g
-let vinj_i = i(vprobe)
-let vinj_v = v(vcsa)
+let vinj_i = i(v.xcsa.xamp.vloop)
+let vinj_v = v(xcsa.xamp.drive)
+alter v.xcsa.xamp.vloop acmag = 0
 alter iprobe acmag = 1
-alter vprobe acmag = 0
 ac dec 40 10 1g
-let iinj_i = i(vprobe)
-let iinj_v = v(vcsa)
+let iinj_i = i(v.xcsa.xamp.vloop)
+let iinj_v = v(xcsa.xamp.drive)
 let loop = -1/(1 - 1/(2*(ac1.vinj_i*iinj_v - ac1.vinj_v*iinj_i) + ac1.vinj_v + iinj_i))
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)

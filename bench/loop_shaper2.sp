@@ -3,10 +3,6 @@ locus-peak second shaper amplifier loop
 .include $ROOT/spice/csa.spice
 .include $ROOT/spice/shaper.spice
 
-* reset low through 50 Ohm
-vrst rst_source 0 0
-rrst rst_source rst 50
-
 * supply and reference current with 10 MOhm in parallel
 vdd vdd 0 {vdd}
 iref 0 iref 1u
@@ -16,61 +12,18 @@ rref iref 0 10meg
 csensor in 0 200f
 ileak 0 in 1p
 
-* bias
+* reset low through 50 Ohm
+vrst rst_source 0 0
+rrst rst_source rst 50
+
+* front end
 xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd 0 bias
-
-* charge amplifier
 xcsa in vcsa vgf vbn vbp rst vdd 0 csa
+xshaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd 0 shaper
 
-* shaper network copied from the shaper cell, its stage 2 feedback moved to vsh_fb
-xsh_mz vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=20 $ Mz, twenty copies of Mf
-xsh_r1 blh sh_s1 0 sky130_fd_pr__res_xhigh_po_0p35 l=244.1 $ R1 1.8 MOhm, tau_d 0.36 us
-xsh_c1a blh sh_s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
-xsh_c1b blh sh_s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
-xsh_c1c blh sh_s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
-xsh_c1d blh sh_s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
-xsh_amp1 reference blh sh_s1 vbp vdd 0 shaper_amp1
-xsh_rf vcsa_ref reference 0 sky130_fd_pr__res_xhigh_po_0p35 l=67.9 $ 500 kOhm, 5 us with 10 pF
-xsh_cf1 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF, lvt stays inverted at 0.52 V
-xsh_cf2 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF
-xsh_cf3 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF
-xsh_cf4 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF
-xsh_r2a sh_s1 sh_mid 0 sky130_fd_pr__res_xhigh_po_0p35 l=6.23 $ 45.5 kOhm
-xsh_ca1 vdd sh_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF, lvt stays inverted at 0.52 V
-xsh_ca2 vdd sh_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF
-xsh_ca3 vdd sh_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF
-xsh_ca4 vdd sh_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF
-xsh_r2b sh_mid sh_plus 0 sky130_fd_pr__res_xhigh_po_0p35 l=61.7 $ 454.5 kOhm, R2 in all 500 kOhm
-xsh_cb vdd sh_plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=9.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.65 pF
-xsh_r3a sh_plus vbl 0 sky130_fd_pr__res_xhigh_po_0p35 l=458.8 $ R3 3.38 MOhm, sets the gain to 200 mV/fC
-xsh_r2c vcsa_ref sh_minus 0 sky130_fd_pr__res_xhigh_po_0p35 l=67.9 $ R2 500 kOhm
-xsh_r3b sh_minus vsh_fb 0 sky130_fd_pr__res_xhigh_po_0p35 l=458.8 $ R3 3.38 MOhm
-xsh_c3 sh_minus vsh_fb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 0.17 us, ends the wideband gain on the noise of R2 and amp2
-xsh_amp2 sh_plus sh_minus vsh vbp vdd 0 shaper_amp2
-xsh_cz0 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz1 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz2 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz3 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz4 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz5 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz6 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz7 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz8 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz9 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz10 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz11 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz12 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz13 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz14 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz15 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz16 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz17 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz18 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xsh_cz19 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-
-* Tian probe between the amplifier output and its feedback network
-vprobe vsh vsh_fb dc 0 ac 1
-iprobe 0 vsh dc 0 ac 0
+* Tian probe at the stage 2 amplifier output inside the shaper cell, with R3, C3 and the loads on
+* vsh on the far side
+iprobe 0 xshaper.xamp2.drive dc 0 ac 0
 
 * wire loads and the inputs on vsh
 cw_in in 0 30f $ wire load estimate, bump to CSA gate
@@ -111,22 +64,20 @@ dhigh_xcsa_rstgate xcsa.rstgate vdd rail_clamp
 dlow_xcsa_rstgate 0 xcsa.rstgate rail_clamp
 dhigh_blh blh vdd rail_clamp
 dlow_blh 0 blh rail_clamp
-dhigh_sh_s1 sh_s1 vdd rail_clamp
-dlow_sh_s1 0 sh_s1 rail_clamp
+dhigh_xshaper_s1 xshaper.s1 vdd rail_clamp
+dlow_xshaper_s1 0 xshaper.s1 rail_clamp
 dhigh_vcsa_ref vcsa_ref vdd rail_clamp
 dlow_vcsa_ref 0 vcsa_ref rail_clamp
-dhigh_reference reference vdd rail_clamp
-dlow_reference 0 reference rail_clamp
-dhigh_sh_mid sh_mid vdd rail_clamp
-dlow_sh_mid 0 sh_mid rail_clamp
-dhigh_sh_plus sh_plus vdd rail_clamp
-dlow_sh_plus 0 sh_plus rail_clamp
+dhigh_vcsa_ref2 vcsa_ref2 vdd rail_clamp
+dlow_vcsa_ref2 0 vcsa_ref2 rail_clamp
+dhigh_xshaper_mid xshaper.mid vdd rail_clamp
+dlow_xshaper_mid 0 xshaper.mid rail_clamp
+dhigh_xshaper_plus xshaper.plus vdd rail_clamp
+dlow_xshaper_plus 0 xshaper.plus rail_clamp
 dhigh_vbl vbl vdd rail_clamp
 dlow_vbl 0 vbl rail_clamp
-dhigh_sh_minus sh_minus vdd rail_clamp
-dlow_sh_minus 0 sh_minus rail_clamp
-dhigh_vsh_fb vsh_fb vdd rail_clamp
-dlow_vsh_fb 0 vsh_fb rail_clamp
+dhigh_xshaper_minus xshaper.minus vdd rail_clamp
+dlow_xshaper_minus 0 xshaper.minus rail_clamp
 dhigh_vsh vsh vdd rail_clamp
 dlow_vsh 0 vsh rail_clamp
 dhigh_in in vdd rail_clamp
@@ -139,9 +90,8 @@ dlow_vcsa 0 vcsa rail_clamp
 * default gmin of 1 pS would mislead the solver, because the reset replicas run on tens of picoamperes,
 * and a 100 TOhm shunt on every node (10 fA at 1 V) keeps the first Newton steps from running away.
 .option gmin=1e-15 rshunt=1e14
-.nodeset v(vcsa_ref)={vdd-1} v(in)={vdd-1} v(vcsa)={vdd-1} v(blh)={vdd-1} v(vsh)=0.85 v(vbl)=0.85
-.nodeset v(sh_s1)={vdd-1} v(sh_mid)={vdd-1} v(reference)={vdd-1} v(sh_plus)={vdd-0.95} v(sh_minus)={vdd-0.95} v(vsh_fb)=0.85
-
+.nodeset v(vcsa_ref)={vdd-1} v(vcsa_ref2)={vdd-1} v(in)={vdd-1} v(vcsa)={vdd-1} v(blh)={vdd-1} v(xshaper.s1)={vdd-1} v(xshaper.mid)={vdd-1}
+.nodeset v(xshaper.plus)={vdd-0.95} v(xshaper.minus)={vdd-0.95} v(vsh)=0.85 v(vbl)=0.85
 
 .control
 set num_threads=1
@@ -149,14 +99,15 @@ op
 echo "out_dc_v = $&v(vsh)"
 
 * Tian probe: voltage injection, then current injection
+alter v.xshaper.xamp2.vloop acmag = 1
 ac dec 40 10 1g
-let vinj_i = i(vprobe)
-let vinj_v = v(vsh)
+let vinj_i = i(v.xshaper.xamp2.vloop)
+let vinj_v = v(xshaper.xamp2.drive)
+alter v.xshaper.xamp2.vloop acmag = 0
 alter iprobe acmag = 1
-alter vprobe acmag = 0
 ac dec 40 10 1g
-let iinj_i = i(vprobe)
-let iinj_v = v(vsh)
+let iinj_i = i(v.xshaper.xamp2.vloop)
+let iinj_v = v(xshaper.xamp2.drive)
 let loop = -1/(1 - 1/(2*(ac1.vinj_i*iinj_v - ac1.vinj_v*iinj_i) + ac1.vinj_v + iinj_i))
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)

@@ -13,16 +13,18 @@ rref iref 0 10meg
 csensor in 0 200f
 ileak 0 in 1p
 
-* front end, its VBL from a second copy of the buffer whose loop is opened here
-xbias iref vbn vbp vbl_own vcsa_ref vcsa_ref2 vgf vgz vdd 0 bias
-xbuffer xbias.blref vbl_fb vbl vbn vdd 0 vbl_buffer
+* reset low through 50 Ohm
+vrst rst_source 0 0
+rrst rst_source rst 50
+
+* front end and baseline holder as the loads on VBL
+xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd 0 bias
 xcsa in vcsa vgf vbn vbp rst vdd 0 csa
 xshaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd 0 shaper
 xblh vsh vbl rst blh vbn vbp vdd 0 blh
 
-* reset low through 50 Ohm
-vrst rst_source 0 0
-rrst rst_source rst 50
+* Tian probe at the buffer output inside the bias cell, with VBL and its loads on the far side
+iprobe 0 xbias.xbuffer.drive dc 0 ac 0
 
 * wire loads and the other VBL loads
 cw_in in 0 30f $ wire load estimate, bump to CSA gate
@@ -30,12 +32,8 @@ cw_vcsa vcsa 0 15f $ wire load estimate
 cw_blh blh 0 10f $ wire load estimate
 cw_vsh vsh 0 40f $ wire load estimate, shaper to BLH, disc and PD
 cw_vbl vbl 0 60f $ wire load estimate, VBL to every block
-cload_vbl vbl 0 {cvbl} $ estimate of the disc and PD inputs on VBL, swept
+cload_vbl vbl 0 {cvbl} $ estimate of the disc and PD inputs on VBL
 .param cvbl = 0.5p
-
-* Tian probe between the buffer output and its inverting input
-vprobe vbl vbl_fb dc 0 ac 1
-iprobe 0 vbl dc 0 ac 0
 
 * rail clamps for the operating point
 * The res_xhigh_po voltage term turns negative at a few hundred volts, so Newton can settle on a false
@@ -94,8 +92,8 @@ dlow_vcsa 0 vcsa rail_clamp
 * default gmin of 1 pS would mislead the solver, because the reset replicas run on tens of picoamperes,
 * and a 100 TOhm shunt on every node (10 fA at 1 V) keeps the first Newton steps from running away.
 .option gmin=1e-15 rshunt=1e14
-.nodeset v(vcsa_ref)={vdd-1} v(vcsa_ref2)={vdd-1} v(in)={vdd-1} v(vcsa)={vdd-1} v(blh)={vdd-1} v(vsh)=0.85 v(vbl)=0.85
-.nodeset v(xshaper.s1)={vdd-1} v(xshaper.mid)={vdd-1} v(xshaper.plus)={vdd-0.95} v(xshaper.minus)={vdd-0.95}
+.nodeset v(vcsa_ref)={vdd-1} v(vcsa_ref2)={vdd-1} v(in)={vdd-1} v(vcsa)={vdd-1} v(blh)={vdd-1} v(xshaper.s1)={vdd-1} v(xshaper.mid)={vdd-1}
+.nodeset v(xshaper.plus)={vdd-0.95} v(xshaper.minus)={vdd-0.95} v(vsh)=0.85 v(vbl)=0.85
 
 .control
 set num_threads=1
@@ -103,14 +101,15 @@ op
 echo "out_dc_v = $&v(vbl)"
 
 * Tian probe: voltage injection, then current injection
+alter v.xbias.xbuffer.vloop acmag = 1
 ac dec 40 10 1g
-let vinj_i = i(vprobe)
-let vinj_v = v(vbl)
+let vinj_i = i(v.xbias.xbuffer.vloop)
+let vinj_v = v(xbias.xbuffer.drive)
+alter v.xbias.xbuffer.vloop acmag = 0
 alter iprobe acmag = 1
-alter vprobe acmag = 0
 ac dec 40 10 1g
-let iinj_i = i(vprobe)
-let iinj_v = v(vbl)
+let iinj_i = i(v.xbias.xbuffer.vloop)
+let iinj_v = v(xbias.xbuffer.drive)
 let loop = -1/(1 - 1/(2*(ac1.vinj_i*iinj_v - ac1.vinj_v*iinj_i) + ac1.vinj_v + iinj_i))
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)

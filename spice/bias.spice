@@ -114,9 +114,14 @@ xmp10 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 xmp11 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbp unit density
 
 * output stage
-xmp12 out d2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ five loads, no systematic offset, gm/ID 13
-xmn13 out vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ five vbn units, sinks 3 uA with margin
+xmp12 drive d2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ five loads, no systematic offset, gm/ID 13
+xmn13 drive vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ five vbn units, sinks 3 uA with margin
 xrz d2 comp vss sky130_fd_pr__res_high_po_0p35 l=40 $ 40 kOhm, moves the Miller zero into the left half-plane
-xcc comp out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF Miller capacitor
+xcc comp drive sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF Miller capacitor
+
+* loop probe
+* The loop benches open the loop at this zero-volt source and inject at its drive side, so the source
+* must stay in series with the output.
+vloop drive out dc 0
 
 .ends vbl_buffer

@@ -49,12 +49,12 @@ xm1 fold in vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58
 * folding node
 * A poly resistor, not a mirror, sinks the fold current, so no bias noise is multiplied onto the input.
 xrs fold vss vss sky130_fd_pr__res_high_po_1p41 l=35 $ 8.3 kOhm, 30 uA at 0.25 V
-xm3 vcsa casgate fold vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8.5 uA, gm/ID 20
+xm3 drive casgate fold vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8.5 uA, gm/ID 20
 
 * degenerated cascode load
 xrd vdd loadsrc vss sky130_fd_pr__res_high_po_0p35 l=30 $ 30 kOhm, 0.3 V
 xm4 load loadgate loadsrc vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 7.5, lvt for gate headroom at ss_cold
-xm5 vcsa loadgate load vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ self-cascode, gm/ID 17, leaves 0.29 V across xm4
+xm5 drive loadgate load vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ self-cascode, gm/ID 17, leaves 0.29 V across xm4
 
 * load reference
 * Ten copies of xrd in series, so the load reference follows xrd exactly over temperature and corner.
@@ -82,5 +82,10 @@ xc2a vss casgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80
 xc2b vss casgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 pF, 6 us, the gate sees only 8 kOhm of degeneration
 xs2 casbias settle casgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass while settle is high
 xs2p casbias settleb casgate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ completes the bypass at ss_cold
+
+* loop probe
+* The loop benches open the loop at this zero-volt source and inject at its drive side, so the source
+* must stay in series with the output.
+vloop drive vcsa dc 0
 
 .ends csa_amp

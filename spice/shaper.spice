@@ -84,9 +84,14 @@ xm4 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.
 xm5 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 9
 
 * output stage
-xm6 out d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the load, no systematic offset
-xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six vbp units
-xcc d2 out sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1 $ 0.21 pF, a larger one lowers the phase margin of the stage 1 loop
+xm6 drive d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the load, no systematic offset
+xm7 drive vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six vbp units
+xcc d2 drive sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1 $ 0.21 pF, a larger one lowers the phase margin of the stage 1 loop
+
+* loop probe
+* The loop benches open the loop at this zero-volt source and inject at its drive side, so the source
+* must stay in series with the output.
+vloop drive out dc 0
 
 .ends shaper_amp1
 
@@ -100,8 +105,13 @@ xm4 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.
 xm5 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 10
 
 * output stage
-xm6 out d2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times the load, no systematic offset
-xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight vbp units
-xcc d2 out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
+xm6 drive d2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times the load, no systematic offset
+xm7 drive vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight vbp units
+xcc d2 drive sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
+
+* loop probe
+* The loop benches open the loop at this zero-volt source and inject at its drive side, so the source
+* must stay in series with the output.
+vloop drive out dc 0
 
 .ends shaper_amp2
