@@ -67,6 +67,7 @@ xcb vdd plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=9.77 ad=2.9 as=2.9 pd=20
 xr3a plus vbl vss sky130_fd_pr__res_high_po_0p35 l=4662.5 $ R3 4.65 MOhm, centres the gain between the capacitor corners
 
 * reference arm and feedback
+* The reference arm carries signal current, so it returns to vcsa_ref2, a replica of its own.
 xr2c vcsa_ref2 minus vss sky130_fd_pr__res_high_po_0p35 l=500.99 $ R2 500 kOhm
 xr3b minus vsh vss sky130_fd_pr__res_high_po_0p35 l=4662.5 $ R3 4.65 MOhm
 xc3 minus vsh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 0.23 us, ends the wideband gain on the noise of R2 and amp2
