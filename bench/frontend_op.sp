@@ -101,6 +101,7 @@ let i_shaper_ua = -i(vdd_shaper) * 1e6
 let rf_gohm = 5m / abs(v(mf_drain_ref) - v(mf_drain)) / 1e9
 let vsh_minus_vbl_mv = (v(vsh) - v(vbl)) * 1000
 let vcsa_minus_ref_mv = (v(vcsa) - v(vcsa_ref)) * 1000
+let ref2_minus_ref_mv = (v(vcsa_ref2) - v(vcsa_ref)) * 1000
 echo "vbn_v = $&v(vbn)"
 echo "vbp_v = $&v(vbp)"
 echo "vbl_v = $&v(vbl)"
@@ -112,6 +113,7 @@ echo "fold_v = $&v(xcsa.xamp.fold)"
 echo "vsh_v = $&v(vsh)"
 echo "vsh_minus_vbl_mv = $&vsh_minus_vbl_mv"
 echo "vcsa_minus_ref_mv = $&vcsa_minus_ref_mv"
+echo "ref2_minus_ref_mv = $&ref2_minus_ref_mv"
 echo "rf_gohm = $&rf_gohm"
 echo "i_bias_ua = $&i_bias_ua"
 echo "i_csa_ua = $&i_csa_ua"

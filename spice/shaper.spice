@@ -64,12 +64,12 @@ xca3 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40
 xca4 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xr2b mid plus vss sky130_fd_pr__res_high_po_0p35 l=454.95 $ 454.5 kOhm, R2 in all 500 kOhm
 xcb vdd plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=9.77 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.68 pF
-xr3a plus vbl vss sky130_fd_pr__res_high_po_0p35 l=4662.5 $ R3 4.65 MOhm, centres the gain between the capacitor corners
+xr3a plus vbl vss sky130_fd_pr__res_high_po_0p35 l=4423.8 $ R3 4.41 MOhm, centres the gain between the capacitor corners
 
 * reference arm and feedback
 * The reference arm carries signal current, so it returns to vcsa_ref2, a replica of its own.
 xr2c vcsa_ref2 minus vss sky130_fd_pr__res_high_po_0p35 l=500.99 $ R2 500 kOhm
-xr3b minus vsh vss sky130_fd_pr__res_high_po_0p35 l=4662.5 $ R3 4.65 MOhm
+xr3b minus vsh vss sky130_fd_pr__res_high_po_0p35 l=4423.8 $ R3 4.41 MOhm
 xc3 minus vsh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 0.23 us, ends the wideband gain on the noise of R2 and amp2
 xamp2 plus minus vsh vbp vdd vss shaper_amp2
 
@@ -87,7 +87,7 @@ xm5 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.
 * output stage
 xm6 drive d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the load, no systematic offset
 xm7 drive vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six vbp units
-xcc d2 drive sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 75 fF, the stage 1 loop needs its crossover above the lag of Cz against R1 and C1
+xcc d2 drive sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 50 fF, the stage 1 loop needs its crossover above the lag of Cz against R1 and C1
 
 * loop probe
 * The loop benches open the loop at this zero-volt source and inject at its drive side, so the source
