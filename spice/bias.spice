@@ -6,7 +6,7 @@
 * pbias). The shared lines vbn and vbp are separate diodes fed from these copies through drains, so
 * charge that another block puts on a shared line does not reach VBL.
 xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the vbn unit itself, gm/ID 17
-xrbn iref nbias vss sky130_fd_pr__res_high_po_0p35 l=2005.25 $ 2 MOhm, carries no DC current
+xrbn iref nbias vss sky130_fd_pr__res_high_po_0p35 l=2005.25 $ 2 MOhm, carries no DC current, res_high_po so that the filter follows temperature
 xcnbias vss nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7 pF, 5 us, settles within the reset
 
 * pbias unit
@@ -86,8 +86,8 @@ xmn3 pico pico vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58
 * from the end of the reset, while the reset switch in the charge amplifier clears Cf.
 * The gate-to-well capacitance of Mz couples the output swing into vgz twenty times more strongly than
 * into vgf, so Mz conducts more than Mf during a large pulse and leaves a positive tail. The baseline
-* holder leaves a negative one of about 1 mV after 2 fC. xcvgz is sized so that the two stay within
-* 1 mV together at every corner. A larger xcvgz would leave the holder's undershoot on its own.
+* holder leaves a negative one of 1 to 2 mV after 2 fC, largest at ss_cold, while the coupled tail is
+* largest at ff_hot. xcvgz balances the two between those corners.
 xmn4 vgf pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 pA
 xmrf0 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf replica, gm/ID 23, seven separate copies
 xmrf1 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42

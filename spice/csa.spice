@@ -70,14 +70,14 @@ xrd2_8 refsrc_8 refsrc_9 vss sky130_fd_pr__res_high_po_0p35 l=30
 xrd2_9 refsrc_9 refsrc vss sky130_fd_pr__res_high_po_0p35 l=30
 xm6 refgate refgate refsrc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ xm4 / 10
 xm7 refgate vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit
-xr3 refgate loadgate vss sky130_fd_pr__res_high_po_0p35 l=2005.25 $ 2 MOhm
+xr3 refgate loadgate vss sky130_fd_pr__res_high_po_0p35 l=2005.25 $ 2 MOhm, res_high_po so that the filter follows temperature
 xc3 vdd loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 pF, 8 us
 xs3 refgate settle loadgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass while settle is high
 
 * cascode bias
 xm9 casbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit
 xm8 casbias casbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 5, puts the folding node at 0.25 V
-xr2 casbias casgate vss sky130_fd_pr__res_high_po_0p35 l=500.59 $ 500 kOhm
+xr2 casbias casgate vss sky130_fd_pr__res_high_po_0p35 l=500.59 $ 500 kOhm, res_high_po as xr3
 xc2a vss casgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 pF
 xc2b vss casgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 pF, 6 us, the gate sees only 8 kOhm of degeneration
 xs2 casbias settle casgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass while settle is high

@@ -70,7 +70,7 @@ xr3a plus vbl vss sky130_fd_pr__res_high_po_0p35 l=4423.8 $ R3 4.41 MOhm, centre
 * The reference arm carries signal current, so it returns to vcsa_ref2, a replica of its own.
 xr2c vcsa_ref2 minus vss sky130_fd_pr__res_high_po_0p35 l=500.99 $ R2 500 kOhm
 xr3b minus vsh vss sky130_fd_pr__res_high_po_0p35 l=4423.8 $ R3 4.41 MOhm
-xc3 minus vsh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 0.23 us, ends the wideband gain on the noise of R2 and amp2
+xc3 minus vsh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 0.22 us, ends the wideband gain on the noise of R2 and amp2
 xamp2 plus minus vsh vbp vdd vss shaper_amp2
 
 .ends shaper
