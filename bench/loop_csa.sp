@@ -21,8 +21,8 @@ xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd 0 bias
 xcsa in vcsa vgf vbn vbp rst vdd 0 csa
 xshaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd 0 shaper
 
-* Tian probe at the amplifier output inside the csa cell, with the feedback, the reset switch and
-* the shaper on the far side
+* inject at the amplifier output inside the csa cell, with the feedback, the reset switch and the
+* shaper beyond its probe
 iprobe 0 xcsa.xamp.drive dc 0 ac 0
 
 * wire loads and the inputs on vsh

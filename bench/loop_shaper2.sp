@@ -21,8 +21,8 @@ xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd 0 bias
 xcsa in vcsa vgf vbn vbp rst vdd 0 csa
 xshaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd 0 shaper
 
-* Tian probe at the stage 2 amplifier output inside the shaper cell, with R3, C3 and the loads on
-* vsh on the far side
+* inject at the stage 2 amplifier output inside the shaper cell, with R3, C3 and the loads on vsh
+* beyond its probe
 iprobe 0 xshaper.xamp2.drive dc 0 ac 0
 
 * wire loads and the inputs on vsh

@@ -23,7 +23,7 @@ xcsa in vcsa vgf vbn vbp rst vdd 0 csa
 xshaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd 0 shaper
 xblh vsh vbl rst blh vbn vbp vdd 0 blh
 
-* Tian probe at the buffer output inside the bias cell, with VBL and its loads on the far side
+* inject at the buffer output inside the bias cell, with VBL and its loads beyond its probe
 iprobe 0 xbias.xbuffer.drive dc 0 ac 0
 
 * wire loads and the other VBL loads

@@ -98,11 +98,13 @@ dlow_vcsa 0 vcsa rail_clamp
 
 .control
 set num_threads=1
+
+* check the operating point
 op
 let baseline_mv = (v(vsh) - v(vbl)) * 1000
 echo "baseline_mv = $&baseline_mv"
 
-* 2 fC pulse, then 5 us past its peak
+* run the 2 fC pulse to 5 us past its peak, against the baseline just before it
 save v(vsh) v(vbl)
 tran 5n 12u 0 20n
 meas tran base find v(vsh) at=1.9u
