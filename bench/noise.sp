@@ -80,8 +80,6 @@ dhigh_blh blh vdd rail_clamp
 dlow_blh 0 blh rail_clamp
 dhigh_xshaper_s1 xshaper.s1 vdd rail_clamp
 dlow_xshaper_s1 0 xshaper.s1 rail_clamp
-dhigh_xshaper_reference xshaper.reference vdd rail_clamp
-dlow_xshaper_reference 0 xshaper.reference rail_clamp
 dhigh_vcsa_ref vcsa_ref vdd rail_clamp
 dlow_vcsa_ref 0 vcsa_ref rail_clamp
 dhigh_vcsa_ref2 vcsa_ref2 vdd rail_clamp
@@ -106,7 +104,7 @@ dlow_vcsa 0 vcsa rail_clamp
 * default gmin of 1 pS would mislead the solver, because the reset replicas run on tens of picoamperes,
 * and a 100 TOhm shunt on every node (10 fA at 1 V) keeps the first Newton steps from running away.
 .option gmin=1e-15 rshunt=1e14
-.nodeset v(vcsa_ref)={vdd-1} v(vcsa_ref2)={vdd-1} v(in)={vdd-1} v(vcsa)={vdd-1} v(blh)={vdd-1} v(xshaper.s1)={vdd-1} v(xshaper.mid)={vdd-1} v(xshaper.reference)={vdd-1}
+.nodeset v(vcsa_ref)={vdd-1} v(vcsa_ref2)={vdd-1} v(in)={vdd-1} v(vcsa)={vdd-1} v(blh)={vdd-1} v(xshaper.s1)={vdd-1} v(xshaper.mid)={vdd-1}
 .nodeset v(xshaper.plus)={vdd-0.95} v(xshaper.minus)={vdd-0.95} v(vsh)=0.85 v(vbl)=0.85
 
 .control
