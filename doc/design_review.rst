@@ -131,3 +131,145 @@ Second review
      - medium
      - read connects pdo only once the phase latch is set, and an early read waits
      - ``pd_cases`` bench with read raised on flag
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was read as a designer would, netlist by netlist, with single bench
+runs at one corner. Each fault below was repaired, and the run or row named in the last column
+shows the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 26 26
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Calibration trimmed against a moving baseline
+     - The trimmed threshold was 0.033 fC off at ff_hot, and the ss_cold channel run found no flag
+       edge, because the baseline was still settling from the CSA's release and the holder's mode
+       change
+     - high
+     - The Cf short acts only for the first 31 to 33 us of a reset, every rst pulse is at least
+       120 us wide, and the holder's integrator is parked through its mode change
+     - ``channel`` (cal_threshold at every corner); ``frontend_startup`` rows cf_release_lead,
+       baseline_at_release, baseline_shift and baseline_shift_mismatch
+   * - 14
+     - Stage 2 drew signal current from stage 1's reference
+     - A tail of about 4 mV for 5 us after a 1.5 fC event, through vcsa_ref and the gates of Mf
+       and Mz
+     - medium
+     - Stage 2's reference arm has its own replica of vcsa_ref
+     - ``shaper_tail`` row (2 fC, 5 us after the peak, within 1 mV, every corner)
+   * - 15
+     - The write loop lost its gain at the peak
+     - The charging current, and the loop's gain with it, fell to zero at the peak, so a 2 fC
+       event was held 5.4 mV high at tt and 8.1 mV at ff_hot, with 38.6 deg of margin
+     - high
+     - The loop keeps its gain down to zero net charging current with no current out of Chold
+       after the peak
+     - ``pd_write`` swept to zero current (pd_write_margin); pd_read_offset and pd_hold_drop
+       rows; ``peakhold`` and ``pd_alone``
+   * - 16
+     - Loop benches retyped the cells
+     - loop_csa's copy of the CSA already differed from csa.spice in its dummy's length
+     - medium
+     - Every loop bench breaks its loop at a zero-volt probe inside the product's own cell
+     - ``loop_csa``, ``loop_shaper1``, ``loop_shaper2``, ``loop_vbl``, ``loop_blh``, ``loop_pd``
+   * - 17
+     - res_xhigh_po keeps no temperature coefficient in ngspice
+     - Time constants set by res_xhigh_po were about 12% short at -20 C and 14% long at 85 C
+       against the kit's intent
+     - medium
+     - Resistors that set a time constant or an absolute current are res_high_po
+     - peaking_time row (0.95 to 1.05 us at tt, printed at every corner)
+   * - 18
+     - The gain sat near the window's edges
+     - 177.6 mV/fC at ss_cold (front end) and 224.8 mV/fC at ff_hot (held)
+     - medium
+     - R1, the integrators and R3 recentred the gain between the corners
+     - ``channel`` gain rows; ``capgain`` rows
+   * - 19
+     - Start-up benches ran in no configuration
+     - frontend_startup, bias_kick and frontend_op were quoted by the notes but not run
+     - low
+     - frontend_startup is a bench of the channel configuration with rows; the others are
+       deleted or kept as benches with rows
+     - ``frontend_startup`` rows
+   * - 20
+     - Copies made with m shared one mismatch draw
+     - Mz's twenty copies and the bias replicas
+     - medium
+     - Each copy is its own instance
+     - mismatch rows (peak_error_mismatch, baseline_shift_mismatch, trim_yield)
+   * - 21
+     - Wire loads were missing
+     - disc, trimdac and five nodes of the peak detector had no estimate
+     - low
+     - Estimates added and marked as such
+     - ``disc_tran``, ``disc_dc``, ``pd_cases``
+   * - 22
+     - A detector that held nothing could pass the droop row
+     - The droop bench printed a droop figure even when no peak was held
+     - medium
+     - The bench prints each event's held error and no droop figure unless the peak was held
+       within 5 mV
+     - ``droop``
+   * - 23
+     - Scripts fell back on defaults for missing bench variables
+     - trim.py took 1.8 V and capgain.py the working folder when a SIGNOFF_* variable was
+       missing, and offset_untrimmed took the three sigma of absolute values
+     - low
+     - A missing variable is an error, and the untrimmed offset is printed with its sign
+     - tests/test_trim.py, tests/test_capgain.py, tests/test_spicerun.py, tests/test_gmid.py
+
+Review of the changed plan
+--------------------------
+
+The changed plan was then reviewed once more by reading and hand calculation, with only the
+specification and the plan at hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 26 26
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - A standing sink that keeps the write loop's gain pulls Chold down with the falling pulse
+     - 10 to 50 nA on 1.03 to 1.39 pF falls at 7 to 49 mV/us, faster than a 0.05 fC pulse, so the
+       latch never sets and a 0.5 fC peak is held 7.3 mV low
+     - high
+     - The loop steers a standing current between Chold and a dump node, never out of Chold
+     - ``peakhold`` at 0.05 fC at every corner and over mismatch; pd_hold_drop row
+   * - 25
+     - Switching the holder's integrating capacitance makes a step
+     - A capacitor precharged through an amplifier with a 2 mV offset moves the baseline by
+       about 0.95 k Vos when switched in, 0.016 to 0.027 fC at the search
+     - high
+     - The requirement is stated (baseline at the search within 0.3 mV of the later one, over
+       mismatch) and the holder parks its integrator through the mode change instead
+     - baseline_shift and baseline_shift_mismatch rows
+   * - 26
+     - The minimum reset was stated only from supply-up
+     - A 5 us rst pulse while running leaves no time for the fast holder to absorb the CSA's
+       release
+     - high
+     - Every rst pulse is at least 120 us wide, stated in the port table
+     - ``restart`` bench (reset in the middle of the search) and ``frontend_startup`` with a
+       second reset
+   * - 27
+     - The released part of the reset is live for charge
+     - A 20 keV photon 10 us before rst falls leaves 5 to 12 mV of baseline error in the search
+     - medium
+     - The charge-free window from the CSA's release to cal_done is stated in the port table
+     - no bench; the README states the window

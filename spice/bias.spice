@@ -1,12 +1,12 @@
 * Front-end bias
-.subckt bias iref vbn vbp vbl vcsa_ref vgf vgz vdd vss
+.subckt bias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd vss
 
 * reference unit
 * The baseline reference, its buffer and the replicas run on private copies of the biases (nbias and
 * pbias). The shared lines vbn and vbp are separate diodes fed from these copies through drains, so
 * charge that another block puts on a shared line does not reach VBL.
 xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the vbn unit itself, gm/ID 17
-xrbn iref nbias vss sky130_fd_pr__res_xhigh_po_0p35 l=271 $ 2 MOhm, carries no DC current
+xrbn iref nbias vss sky130_fd_pr__res_high_po_0p35 l=2005.25 $ 2 MOhm, carries no DC current, res_high_po so that the filter follows temperature
 xcnbias vss nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7 pF, 5 us, settles within the reset
 
 * pbias unit
@@ -49,9 +49,31 @@ xmpvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xcvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 5.6 pF, 0.4 us with the diode
 
 * charge amplifier input replica
-xmn2 vcsa_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two vbn units, 2 uA
-xmp2 vcsa_ref vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38 $ input device density, gm/ID 16
+xmn2_0 vcsa_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four copies of two vbn units, 8 uA in all
+xmn2_1 vcsa_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2_2 vcsa_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2_3 vcsa_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2_0 vcsa_ref vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38 $ input device density, gm/ID 16, four copies for matching to the second replica
+xmp2_1 vcsa_ref vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38
+xmp2_2 vcsa_ref vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38
+xmp2_3 vcsa_ref vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38
 xcref vdd vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9 pF
+
+* second replica for the shaper's stage 2
+* The reference arm of stage 2 carries signal current, so it gets its own replica and leaves vcsa_ref,
+* which is stage 1's reference and the level of the Mf and Mz gates, undisturbed. The baseline holder
+* must absorb the offset between the two replicas at stage 1's output, and it can raise that output by
+* only 4 nA times R1. Each replica is therefore four copies of the 2 uA unit, which halves the offset
+* sigma to about 2.5 mV, and the copies keep the unit's exact size so that vcsa_ref still tracks the input.
+xmn2b_0 vcsa_ref2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies of the first replica
+xmn2b_1 vcsa_ref2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2b_2 vcsa_ref2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2b_3 vcsa_ref2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2b_0 vcsa_ref2 vcsa_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38 $ copies of the first replica
+xmp2b_1 vcsa_ref2 vcsa_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38
+xmp2b_2 vcsa_ref2 vcsa_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38
+xmp2b_3 vcsa_ref2 vcsa_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38
+xcref2 vdd vcsa_ref2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9 pF
 
 * picoampere reference
 xmp3 pico pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 43 nA, gm/ID 8
@@ -62,12 +84,28 @@ xmn3 pico pico vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58
 * voltage. The gate capacitors return to vcsa_ref, so the supply ramp leaves Mf and Mz nearly off and
 * the replicas pull the gates down over a few milliseconds. A weak Mz keeps the baseline within 2 mV
 * from the end of the reset, while the reset switch in the charge amplifier clears Cf.
+* The gate-to-well capacitance of Mz couples the output swing into vgz twenty times more strongly than
+* into vgf, so Mz conducts more than Mf during a large pulse and leaves a positive tail. The baseline
+* holder leaves a negative one of 1 to 2 mV after 2 fC, largest at ss_cold, while the coupled tail is
+* largest at ff_hot. xcvgz balances the two between those corners.
 xmn4 vgf pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 pA
-xmrf vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=7 $ Mf replica, gm/ID 23
+xmrf0 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf replica, gm/ID 23, seven separate copies
+xmrf1 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrf2 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrf3 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrf4 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrf5 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrf6 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcvgf vgf vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 xmn5 vgz pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 pA
-xmrz vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=7 $ Mf replica, gm/ID 23
-xcvgz vgz vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, holds vgz against the output swing on the gates of Mz
+xmrz0 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf replica, gm/ID 23, seven separate copies
+xmrz1 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrz2 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrz3 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrz4 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrz5 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrz6 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcvgz vgz vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF, sets the large-pulse tail
 
 * baseline reference
 * VBL is one NMOS gate-source voltage at a low gm/ID, so it stays 0.2 V above the vbn unit's gate
@@ -91,9 +129,14 @@ xmp10 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 xmp11 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbp unit density
 
 * output stage
-xmp12 out d2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ five loads, no systematic offset, gm/ID 13
-xmn13 out vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ five vbn units, sinks 3 uA with margin
+xmp12 drive d2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ five loads, no systematic offset, gm/ID 13
+xmn13 drive vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ five vbn units, sinks 3 uA with margin
 xrz d2 comp vss sky130_fd_pr__res_high_po_0p35 l=40 $ 40 kOhm, moves the Miller zero into the left half-plane
-xcc comp out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF Miller capacitor
+xcc comp drive sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF Miller capacitor
+
+* loop probe
+* The loop benches open the loop at this zero-volt source and inject at its drive side, so the source
+* must stay in series with the output.
+vloop drive out dc 0
 
 .ends vbl_buffer

@@ -1,5 +1,5 @@
 * Pole-zero network and CR-RC2 shaper
-.subckt shaper vcsa vcsa_ref vgz blh vsh vbl vbn vbp vdd vss
+.subckt shaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd vss
 
 * pole-zero network
 xcz0 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
@@ -22,43 +22,55 @@ xcz16 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
 xcz17 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
 xcz18 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
 xcz19 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xmz vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=20 $ Mz, twenty copies of Mf
+xmz0 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ Mz, one of twenty copies of Mf, each its own mismatch draw
+xmz1 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz2 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz3 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz4 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz5 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz6 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz7 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz8 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz9 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz10 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz11 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz12 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz13 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz14 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz15 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz16 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz17 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz18 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz19 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * differentiator
 * R1 is shorter than the 0.5 us plan. A short tau_d against longer integrators makes the peak
-* factor follow the MIM corner more closely, which cancels more of the 1/Cf spread.
-xr1 blh s1 vss sky130_fd_pr__res_xhigh_po_0p35 l=244.1 $ R1 1.8 MOhm, tau_d 0.36 us
+* factor follow the MIM corner more closely, which cancels more of the 1/Cf spread. Every resistor
+* of the shaper is res_high_po, because ngspice drops the temperature coefficient of res_xhigh_po.
+xr1 blh s1 vss sky130_fd_pr__res_high_po_0p35 l=1503.7 $ R1 1.5 MOhm, tau_d 0.3 us
 xc1a blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
 xc1b blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
 xc1c blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
 xc1d blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
-xamp1 reference blh s1 vbp vdd vss shaper_amp1
-
-* stage 1 reference filter
-* The reference arm of stage 2 draws signal current from vcsa_ref, which would feed back into stage 1
-* through its reference input. Stage 1 takes its reference through this low-pass instead.
-xrf vcsa_ref reference vss sky130_fd_pr__res_xhigh_po_0p35 l=67.9 $ 500 kOhm, 5 us with 10 pF
-xcf1 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF, lvt stays inverted at 0.52 V
-xcf2 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF
-xcf3 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF
-xcf4 vdd reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF
+xamp1 vcsa_ref blh s1 vbp vdd vss shaper_amp1
 
 * integrators, signal arm
 * Two RC sections on grounded MOS capacitors. The second section has ten times the impedance of the
 * first, so the two poles stay within a factor of two of each other.
-xr2a s1 mid vss sky130_fd_pr__res_xhigh_po_0p35 l=6.23 $ 45.5 kOhm
-xca1 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF, lvt stays inverted at 0.52 V
-xca2 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF
-xca3 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF
-xca4 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.05 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF
-xr2b mid plus vss sky130_fd_pr__res_xhigh_po_0p35 l=61.7 $ 454.5 kOhm, R2 in all 500 kOhm
-xcb vdd plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=9.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.65 pF
-xr3a plus vbl vss sky130_fd_pr__res_xhigh_po_0p35 l=458.8 $ R3 3.38 MOhm, sets the gain to 200 mV/fC
+xr2a s1 mid vss sky130_fd_pr__res_high_po_0p35 l=44.67 $ 45.5 kOhm
+xca1 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.7 pF, lvt stays inverted at 0.52 V, sets 1 us peaking with R1
+xca2 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xca3 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xca4 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr2b mid plus vss sky130_fd_pr__res_high_po_0p35 l=454.95 $ 454.5 kOhm, R2 in all 500 kOhm
+xcb vdd plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=9.77 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.68 pF
+xr3a plus vbl vss sky130_fd_pr__res_high_po_0p35 l=4381.5 $ R3 4.37 MOhm, centres the gain between the capacitor corners
 
 * reference arm and feedback
-xr2c vcsa_ref minus vss sky130_fd_pr__res_xhigh_po_0p35 l=67.9 $ R2 500 kOhm
-xr3b minus vsh vss sky130_fd_pr__res_xhigh_po_0p35 l=458.8 $ R3 3.38 MOhm
-xc3 minus vsh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 0.17 us, ends the wideband gain on the noise of R2 and amp2
+* The reference arm carries signal current, so it returns to vcsa_ref2, a replica of its own.
+xr2c vcsa_ref2 minus vss sky130_fd_pr__res_high_po_0p35 l=500.99 $ R2 500 kOhm
+xr3b minus vsh vss sky130_fd_pr__res_high_po_0p35 l=4381.5 $ R3 4.37 MOhm
+xc3 minus vsh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 0.22 us, ends the wideband gain on the noise of R2 and amp2
 xamp2 plus minus vsh vbp vdd vss shaper_amp2
 
 .ends shaper
@@ -73,9 +85,14 @@ xm4 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.
 xm5 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 9
 
 * output stage
-xm6 out d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the load, no systematic offset
-xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six vbp units
-xcc d2 out sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1 $ 0.21 pF, a larger one lowers the phase margin of the stage 1 loop
+xm6 drive d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the load, no systematic offset
+xm7 drive vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six vbp units
+xcc d2 drive sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 50 fF, the stage 1 loop needs its crossover above the lag of Cz against R1 and C1
+
+* loop probe
+* The loop benches open the loop at this zero-volt source and inject at its drive side, so the source
+* must stay in series with the output.
+vloop drive out dc 0
 
 .ends shaper_amp1
 
@@ -89,8 +106,13 @@ xm4 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.
 xm5 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 10
 
 * output stage
-xm6 out d2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times the load, no systematic offset
-xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight vbp units
-xcc d2 out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
+xm6 drive d2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times the load, no systematic offset
+xm7 drive vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight vbp units
+xcc d2 drive sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
+
+* loop probe
+* The loop benches open the loop at this zero-volt source and inject at its drive side, so the source
+* must stay in series with the output.
+vloop drive out dc 0
 
 .ends shaper_amp2
