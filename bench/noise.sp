@@ -74,8 +74,8 @@ dhigh_xcsa_xamp_casgate xcsa.xamp.casgate vdd rail_clamp
 dlow_xcsa_xamp_casgate 0 xcsa.xamp.casgate rail_clamp
 dhigh_rst rst vdd rail_clamp
 dlow_rst 0 rst rail_clamp
-dhigh_xcsa_rstgate xcsa.rstgate vdd rail_clamp
-dlow_xcsa_rstgate 0 xcsa.rstgate rail_clamp
+dhigh_xcsa_shortgate xcsa.shortgate vdd rail_clamp
+dlow_xcsa_shortgate 0 xcsa.shortgate rail_clamp
 dhigh_blh blh vdd rail_clamp
 dlow_blh 0 blh rail_clamp
 dhigh_xshaper_s1 xshaper.s1 vdd rail_clamp
