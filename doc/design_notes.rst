@@ -121,6 +121,57 @@ Poly resistor noise missing from .noise
    Fix: the noise bench adds a 4kT/R current source across each poly body and prints the
    contribution of R1 (608 uV at tt).
 
+Tail after a large event
+   Symptom: 1.16 mV left 5 us after the peak of a 2 fC event (``tail``, tt).
+   Cause: stage 2's reference arm drew signal current from vcsa_ref, which stage 1 took in
+   through its 5 us reference filter.
+   Fix: stage 2 returns to its own replica, vcsa_ref2, and the filter is gone, which leaves
+   0.04 mV at tt. Sharing one replica with no filter gave 1.80 mV at ss_cold and 4% more gain.
+
+Temperature coefficient through the resistor length
+   Symptom: ``noise`` and ``tail`` stopped at every corner with "Error in line ... temper".
+   Cause: ngspice evaluates temper only in behavioural expressions, not in the parameters of a
+   subcircuit instance, so res_xhigh_po's missing coefficient cannot be put back in the netlist.
+   Fix: R1, R2, R3 and the bias filters are res_high_po, which follows its coefficients, and the
+   load reference of the charge amplifier is ten copies of its load resistor. The front end now
+   holds about 16,200 um of 0.35 um poly against about 3,700 um of res_xhigh_po before, more
+   area than the plan gave the bias and shaper cells.
+
+Mz coupled the pulse into its gate line
+   Symptom: a tail of 1.14 mV at ff_hot after the resistor change (``tail``).
+   Cause: the twenty Mz gates couple about 25% of the vcsa swing into vgz, against 2% into vgf,
+   so Mz conducts more than Mf during a large pulse.
+   Fix: the vgz hold capacitor is 1.5 pF, which balances this against the holder's undershoot at
+   ff_hot. ss_cold keeps 1.22 mV, from the holder's undershoot of about -1.6 mV against the front
+   end's own +0.40 mV.
+
+Stage 1 margin at ff_hot
+   Symptom: 45.5 deg at ff_hot (``loop_shaper1``), and 41.8 deg with a 0.3 pF Miller capacitor.
+   Cause: the lag of Cz against R1 in parallel with C1 in the feedback factor, which grew when R1
+   was cut to 1.5 MOhm to centre the gain.
+   Fix: the Miller capacitor is one 50 fF unit cell, which gives 55.3 deg.
+
+Baseline at a rail over mismatch
+   Symptom: the shaper output at -107 mV with the two replicas 6.9 mV apart (``noise`` operating
+   point, tt, seed 2).
+   Cause: stage 2 multiplies the replicas' offset about nine times, more than the first-cut
+   holder's 4 nA sink could correct across R1.
+   Fix: each replica is four separate copies of the 2 uA unit, which halves their offset to about
+   2.5 mV sigma, and the holder's injector now steers ±10 nA.
+
+One wide replica device
+   Symptom: with one 23.6 um device in place of four, vcsa - vcsa_ref rose from 8.5 to 25 mV
+   (an operating-point deck of the front end, tt, not kept) and the tail reached 2.9 mV at ss_cold.
+   Cause: a wide device falls in another width bin of the kit models, so its threshold does not
+   match the 5.9 um unit's.
+   Fix: four separate 5.9 um copies.
+
+Replica drawn low on purpose
+   Symptom: tails of 2.8 mV at tt and 4.2 mV at ss_cold (``tail``).
+   Cause: a second replica 20 to 30 mV low, meant to centre the holder's range, made the
+   injector carry about four times its current, which sped up the holder's loop.
+   Fix: the two replicas are equal.
+
 Discriminator and baseline holder
 ---------------------------------
 
