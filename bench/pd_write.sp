@@ -36,6 +36,10 @@ rsrc src vsh 2k
 * Chold charging current that the rising pulse asks for
 ichg hold 0 1u
 
+* held level for the read-phase operating point, open while writing
+vfix fixsrc 0 1.05
+rfix fixsrc hold 1e12
+
 * loop broken between the amplifier output and the charging PMOS gate switch
 vinj j out dc 0 ac 1
 vld j drv 0
@@ -48,8 +52,11 @@ cpdo pdo 0 1p
 
 .control
 set num_threads=1
+
+* sweep the charging current down towards zero
+* At exactly zero the PMOS carries no current and the loop has no gain, so 3 nA is the last point.
 let pm_min = 1000
-foreach cur 0.05u 0.2u 1u
+foreach cur 3n 10n 30n 0.1u 0.3u 0.6u 1u
   alter ichg dc = $cur
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0
@@ -90,5 +97,32 @@ let peak_overshoot_mv = (hold_max - vsh_end)*1000
 echo "sink_step_mv = $&sink_step_mv"
 echo "peak_overshoot_mv = $&peak_overshoot_mv"
 echo "write_overshoot_mv = $&write_overshoot_mv"
+
+* level that the write loop holds at the last point of the sweep
+* At exactly zero current the loop would drive the PMOS gate to the rail and leave its linear range.
+alter ichg dc = 3n
+op
+let vin_write = v(vsh)
+let hold_write_v = v(hold)
+let hold_below_input_mv = (vin_write - hold_write_v)*1000
+echo "hold_below_input_mv = $&hold_below_input_mv"
+set writeplot = $curplot
+
+* read phase with Chold at that level
+alter vcon dc = 0
+alter vconb dc = $&vdd
+alter vgsn dc = $&vdd
+alter vgsnb dc = 0
+alter vgvs dc = $&vdd
+alter vfbon dc = $&vdd
+alter vfbonb dc = 0
+alter vrden dc = $&vdd
+alter vrdenb dc = 0
+alter vfix dc = $&hold_write_v
+alter rfix = 1k
+alter ichg dc = 0
+op
+let read_offset_mv = abs(v(pdo) - {$writeplot}.vin_write)*1000
+echo "read_offset_mv = $&read_offset_mv"
 .endc
 .end

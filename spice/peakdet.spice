@@ -32,15 +32,15 @@ xm2a n2 vm tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xm2b n2 vm tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 18
 xmd1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy
 xmd2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy
-xm5 tail vnl vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four bias units, 4 uA
+xm5 tail vnl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight bias units, 8 uA, so the write loop turns the PMOS off fast at the peak
 
 * mirror load
 xm3 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 10, lvt keeps the pair out of triode at 1.31 V in, ss_cold
 xm4 n1 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 10
 
 * output stage
-xm6 out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ gm/ID 9 at 3 uA, short so the first-stage node stays fast
-xm7 out vnl vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three bias units
+xm6 out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=0.65 ad=1.13 as=1.13 pd=8.38 ps=8.38 $ gm/ID 9 at 6 uA, long enough that out's write and read levels differ by under 0.5 mV at the input
+xm7 out vnl vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ six bias units, keeps the output pole above the write loop's crossover at 1 uA
 
 * Miller compensation
 * The write loop integrates on Chold, so the write phase keeps only a small capacitor with a
@@ -59,13 +59,15 @@ xcsp nrcr fbonb nccr vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 xvs vsh gvs vm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ passes 0.8 to 1.31 V with its gate at vss, small gate charge
 
 * inverting input from the own output, only once xvs is off
-xvon fb fbon vm vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ gate area of xvop, so their charge on vm cancels
-xvop fb fbonb vm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ switch half, lvt for the 0.8 to 1.4 V signal range
+* The loop benches open the read-phase loop at vprobe.
+vprobe fbin fb dc 0 ac 0
+xvon fbin fbon vm vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ gate area of xvop, so their charge on vm cancels
+xvop fbin fbonb vm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ switch half, lvt for the 0.8 to 1.4 V signal range
 
 * charging path, current limit then the driven PMOS
 * The path is open only while xvs is fully on, so Chold never follows a floating vm.
 xmlim a vpl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 bias units, slew limit
-xrs a as vss sky130_fd_pr__res_high_po_0p35 l=180 $ 200 k, narrows the spread of loop gain with current
+xrs a as vss sky130_fd_pr__res_high_po_0p35 l=240 $ about 270 k, caps the PMOS gm so the faster amplifier keeps its margin at 1 uA
 xmchg midp gchg as vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 15 at 1 uA
 xgcn drv con gchg vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ gate load only, minimum
 xgcp drv conb gchg vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ switch half, lvt for the 0.8 to 1.4 V signal range
@@ -97,6 +99,10 @@ cw_hold hold vss 5f $ wire load estimate, Chold top plate to the pair and switch
 cw_out out vss 10f $ wire load estimate, output to guards, read switch and feedback
 cw_n1 n1 vss 3f $ wire load estimate
 cw_vm vm vss 3f $ wire load estimate
+cw_gchg gchg vss 3f $ wire load estimate, gate switch to the charging PMOS
+cw_midp midp vss 3f $ wire load estimate, T-switch middle node with its guard
+cw_midn midn vss 3f $ wire load estimate, sink T-switch middle node with its guard
+cw_nccr nccr vss 2f $ wire load estimate, read-phase compensation switch
 
 * read switch
 xrdn out rden pdo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, well below the buffer output resistance
@@ -148,6 +154,7 @@ xrup2 gvs vpl rup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.
 xrdn1 rdn pqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 xrdn2 gvs vnl rdn vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.06 of a bias unit
 xcgvs vss gvs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 34 fF, sets the ramp rate
+cw_gvs gvs vss 3f $ wire load estimate, ramp node to the input switch gate
 
 * delays of half the rate, one for each direction
 * Each delay node restarts from its rail at once when pq turns, so the full delay applies even
