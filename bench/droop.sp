@@ -19,6 +19,8 @@ vread read_source 0 pwl(0 0 98u 0 98.001u {vdd} 100u {vdd} 100.001u 0)
 .control
 save v(x1.xpd.hold) v(x1.vsh) v(vdd)
 tran 20n 128u 0 500n uic
+meas tran shaper_small max v(x1.vsh) from=74u to=80u
+meas tran shaper_large max v(x1.vsh) from=104u to=110u
 meas tran peak_small_at max_at v(x1.vsh) from=74u to=80u
 meas tran peak_large_at max_at v(x1.vsh) from=104u to=110u
 let small_start = peak_small_at + 1u
@@ -29,9 +31,27 @@ meas tran small_1 find v(x1.xpd.hold) at=$&small_start
 meas tran small_21 find v(x1.xpd.hold) at=$&small_end
 meas tran large_1 find v(x1.xpd.hold) at=$&large_start
 meas tran large_21 find v(x1.xpd.hold) at=$&large_end
+
+* held error of each event, Chold against the shaper's own peak
+let held_small_mv = abs(small_1 - shaper_small) * 1000
+let held_large_mv = abs(large_1 - shaper_large) * 1000
+echo "held_error_mv = $&held_small_mv"
+echo "held_error_mv = $&held_large_mv"
+
+* droop only for an event that was held
+* A detector that held nothing would show no droop, so such an event prints no droop figure and
+* the droop row then has nothing to pass.
 let droop_small = abs(small_1 - small_21) * 1000
 let droop_large = abs(large_1 - large_21) * 1000
-echo "droop_mv = $&droop_small"
-echo "droop_mv = $&droop_large"
+if held_small_mv < 5
+  echo "droop_mv = $&droop_small"
+else
+  echo "small event not held within 5 mV, no droop figure"
+end
+if held_large_mv < 5
+  echo "droop_mv = $&droop_large"
+else
+  echo "large event not held within 5 mV, no droop figure"
+end
 .endc
 .end
