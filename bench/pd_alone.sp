@@ -57,7 +57,7 @@ cpdo pdo 0 1p
 
 .control
 set num_threads=1
-save v(src) v(vsh) v(pdo) v(xpd.hold) v(xpd.pq) v(flag) i(vdd)
+save v(src) v(vsh) v(pdo) v(xpd.hold) v(xpd.pq) v(flag) i(vdd) v(xpd.out)
 let error_max = 0
 let drop_max = 0
 
@@ -84,6 +84,12 @@ foreach delay 20n 100n
     let drop_max = hold_drop_mv
   end
 end
+
+* buffer output swing while holding with pdo disconnected
+meas tran out_top max v(xpd.out) from=6u to=7.5u
+meas tran out_bottom min v(xpd.out) from=6u to=7.5u
+let hold_ring_mv = (out_top - out_bottom)*1000
+echo "hold_ring_mv = $&hold_ring_mv"
 
 * supply current while tracking, holding and writing
 meas tran idle_a avg i(vdd) from=2.2u to=2.9u
