@@ -26,17 +26,17 @@ xcnl vss vnl vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 .subckt pdcore vsh hold pdo out fb drv pk above snk trk boost ret gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss
 
 * amplifier input pair, common centroid ABBA with end dummies
-xm1a n1 hold tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 18, lvt for tail headroom at 0.8 V, small gate charge on Chold
-xm1b n1 hold tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 18
-xm2a n2 vm tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 18
-xm2b n2 vm tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 18
+xm1a n1 hold tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 17, lvt for tail headroom at 0.8 V, small gate charge on Chold
+xm1b n1 hold tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 17
+xm2a n2 vm tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 17
+xm2b n2 vm tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 17
 xmd1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy
 xmd2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy
 xm5 tail vnl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight bias units, 8 uA, so the write loop turns the PMOS off fast at the peak
 
 * mirror load
-xm3 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 10, lvt keeps the pair out of triode at 1.31 V in, ss_cold
-xm4 n1 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 10
+xm3 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 8, lvt keeps the pair out of triode at 1.31 V in, ss_cold
+xm4 n1 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 8
 
 * output stage
 xm6 out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=0.65 ad=1.13 as=1.13 pd=8.38 ps=8.38 $ gm/ID 9 at 6 uA, long enough that out's write and read levels differ by under 0.5 mV at the input
