@@ -345,6 +345,27 @@ Benches that instantiate inner amplifiers
    repository's files, not from the configured schematic.
    Fix: such changes are verified in the repository copy of the cell.
 
+Reset in the middle of the search changed the trim word
+   Symptom: with the first-cut 55 us reset, a reset raised 8 us into a search and released again
+   ended with trim word 14, against 12 from the undisturbed search before it (``restart``, tt).
+   Cause: the search trimmed against a baseline that was still settling from the CSA's release,
+   and a short reset left it settling differently each time.
+   Fix: the early Cf release and the 120 us reset of the calibration sequence above. Both searches
+   now end at word 15 at tt.
+
+Idle read measured against the wrong level
+   Symptom: the first version of ``idle_read`` read 155 mV on pdo during a read with nothing held
+   (tt), although pdo did not move during the read.
+   Cause: pdo had never been driven, and the read switch's off-state leakage had charged its 1 pF
+   load to about 155 mV over the reset. The bench compared pdo with 0 V.
+   Fix: the bench compares pdo during the read with its level just before the read (0.003 mV at tt).
+
+Wire loads slowed the comparator
+   Symptom: the comparator delay at 5 mV overdrive rose from 69.7 ns to 79.7 ns at ff_hot
+   (``disc_tran``) once the discriminator and trim DAC had their wire-load estimates.
+   Cause: about 8 fF more on each first-stage load and the threshold node.
+   Fix: none needed, it is inside the 100 ns of its row at every corner (69.1 ns at ss_cold).
+
 Peak detector
 -------------
 
@@ -448,6 +469,56 @@ Small events missed at ss_cold
    with 40 nA, so the arming right after cal_done is the first suspect.
    Fix: none yet. peakhold keeps 40 nA (5.2 mV at ss_cold against an 8.7 mV signal) and the
    channel bench 50 nA, where the tail of a large event at ff_hot matters more.
+
+Held peak high at 2 fC, cause found
+   Symptom: ``peakhold`` read 5.39 mV at tt and 8.08 mV at ff_hot at 2 fC. The channel's 2 fC
+   pulse replayed into the detector alone put Chold 3.6 mV above the input at the peak (a
+   scratch deck at tt).
+   Cause: as the charging current falls towards the peak, the PMOS gate must rise by about
+   0.5 V, and the write amplifier (4 uA tail, 110 fF Miller capacitor) moved it too slowly, so
+   Chold ran ahead of the slowing input, by 4.4 mV at ff_hot.
+   Fix: an 8 uA tail, a 6 uA output stage, an 80 fF write capacitor and 270 kOhm of degeneration.
+   ``peakhold`` then read 2.98 mV at tt and 4.45 mV at ff_hot at 2 fC, with the first-cut
+   reset timing. The detector now draws about 21 uA instead of 11 uA.
+
+Write-loop margin towards zero charging current
+   Symptom: ``pd_write``, swept down to 3 nA, gives 20 to 23 deg at every corner, against 45 deg
+   (38.6 deg at 50 nA at ff_hot in the first cut).
+   Cause: the PMOS's gm falls with its current, the loop's crossover drops below the Miller zero,
+   and a charging path that can only add charge has no loop gain at zero net current.
+   Attempt 1: the faster amplifier above. The margin is at least 48.5 deg from 0.1 uA down and
+   37.3 deg from 30 nA down at every corner, 20.1 deg at 3 nA (ff_hot).
+   Attempt 2: a standing sink of 0.18 to 0.27 uA on Chold, steered to a dump node by a replica
+   comparator near the peak, gave 50 to 55 deg at zero net current, but the held error of the
+   channel's 2 fC pulse at tt rose to 5.5 to 6.3 mV from 4.7 mV (detector alone). Once the sink
+   leaves Chold the PMOS still carries that current, and turning it off costs about 4 mV of
+   overshoot, while the replica misjudges the point of zero net current by tens of percent. Not
+   kept.
+   Attempt 3: three times the amplifier current. The write-loop margin fell to between -56 and
+   31 deg at 0.6 to 1 uA at tt and ss_cold, and the read margin to 17 deg at ss_cold, because the
+   loop then crosses over beyond the output and gate poles. Not kept.
+   Fix: none. The row stays unmet with 20.1 deg at 3 nA, ff_hot.
+
+Read offset against the write phase
+   Symptom: 0.63 mV between pdo and the level that the write loop held (``pd_write``, ff_hot).
+   Cause: the output stage's finite gain, with its output 0.3 to 0.5 V apart between the write and
+   read phases.
+   Fix: the output device is 0.65 um long, which gives 0.42 mV.
+
+Buffer rang while holding
+   Symptom: with the 8 uA tail the output swung 184 mV at about 4 MHz after the latch at ss_cold
+   for a 400 mV pulse (a scratch deck from ``pd_alone``). ``loop_pd`` did not show it, because it
+   always has pdo's 1 pF on the output.
+   Cause: the 78 kOhm nulling resistor left too much high-frequency gain with pdo disconnected.
+   Fix: 33 kOhm, which leaves at most 0.03 mV of swing (``pd_alone`` prints hold_ring_mv).
+
+Chold dropped before the latch
+   Symptom: 1.08 mV lost between the peak and the latch at ss_cold for a 400 mV pulse (``pd_alone``,
+   hold_drop_mv), 1.27 mV in the first cut.
+   Cause: when the input falls far below Chold, the pair's tail and first-stage nodes move, and their
+   charge couples onto Chold through the input pair's gate capacitance. It returns at the
+   reconfiguration.
+   Fix: none yet.
 
 Run time
 --------
