@@ -36,10 +36,16 @@ cw_vsh vsh 0 40f $ wire load estimate, shaper to BLH, disc and PD
 cw_vbl vbl 0 60f $ wire load estimate, VBL to every block
 cload_vsh vsh 0 100f $ estimate of the disc and PD gates, which this bench leaves out
 
+* solver shunts
+* Keep gmin far below its default of 1 pS. In slow mode the holder's pair runs on 1 nA, and a 1 pS
+* shunt across every junction moved its balance by about 0.3 mV at ff_hot, an offset that the
+* holder does not have.
+.option gmin=1e-15 rshunt=1e14
+
 .control
 set num_threads=1
 save v(vsh) v(vbl) v(vdd) v(rst) v(xcsa.shortgate) v(xblh.conn)
-tran 20n 780u 0 200n uic
+tran 10n 780u 0 20n uic
 let baseline = v(vsh) - v(vbl)
 
 * find the release of the Cf short and the fall of rst
