@@ -86,7 +86,7 @@ xmn3 pico pico vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58
 * from the end of the reset, while the reset switch in the charge amplifier clears Cf.
 * The gate-to-well capacitance of Mz couples the output swing into vgz twenty times more strongly than
 * into vgf, so Mz conducts more than Mf during a large pulse and leaves a positive tail. The baseline
-* holder leaves a negative one of 1 to 2 mV after 2 fC, largest at ss_cold, while the coupled tail is
+* holder leaves a negative one of 0.3 to 1 mV after 2 fC, largest at ss_cold, while the coupled tail is
 * largest at ff_hot. xcvgz balances the two between those corners.
 xmn4 vgf pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 pA
 xmrf0 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf replica, gm/ID 23, seven separate copies
@@ -105,7 +105,7 @@ xmrz3 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 
 xmrz4 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrz5 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrz6 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcvgz vgz vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF, sets the large-pulse tail
+xcvgz vgz vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, sets the large-pulse tail
 
 * baseline reference
 * VBL is one NMOS gate-source voltage at a low gm/ID, so it stays 0.2 V above the vbn unit's gate

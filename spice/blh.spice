@@ -1,9 +1,27 @@
 * baseline holder
 .subckt blh vsh vbl rst blh vbn vbp vdd vss
 
+* reference divider
+* A long narrow PMOS at vbp ran in weak inversion while the vbp unit does not, so its current rose to
+* 1.37 nA a cell at ss_cold and fell to 0.89 nA at ff_hot. The loop was then 3.4 times faster at ss_cold
+* than at ff_hot, and its undershoot after a large pulse too large there. A copy in the unit's own region
+* holds about 215 nA at every corner, and NMOS cells divide it by ten.
+xpdiv pre vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 215 nA within 3% over corners
+xpre0 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit current cell, ten in the divider
+xpre1 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre2 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre3 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre4 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre5 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre6 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre7 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre8 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre9 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xprecopy pmir pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above, 21 nA
+xpmir pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS unit for the local references, gm/ID 22
+
 * local reference, 20 cells of 1 nA
-xpref1 stack vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, 21 nA at the vbp unit's gate voltage, gm/ID 11
-xpref2 ref vbp stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xpref ref pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the PMOS unit, 21 nA
 xd0 ref ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 24, weak inversion so that currents follow the cell count
 xd1 ref ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 xd2 ref ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
@@ -153,18 +171,19 @@ xparkbp parkb park vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 * Half of the capacitance returns to vss so that the supply ramp leaves hold near mid-supply, close to
 * its operating point. Referred to vdd alone, hold started at vdd with the injector off and had to slew
 * about 0.9 V at 13 mV/us, which took longer than the reset.
-xcint hold vdd sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7 $ about 0.8 pF, half of the integrator
-xcinl hold vss sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7 $ about 0.8 pF, tau about 95 us at tt with the loop gain of the shaper
+* The pair delivers its whole tail current while a large pulse passes, and that charge is the undershoot
+* after the pulse. The capacitance sets it against the loop's time constant, 100 us at ss_cold, where the
+* loop is fastest and the pulses widest, and 350 us at ff_hot.
+xcint hold vdd sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9 $ about 1.6 pF, half of the integrator
+xcinl hold vss sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9 $ about 1.6 pF, tau about 200 us at tt with the loop gain of the shaper
 
 * injection into the summing node
 * An NMOS pair steers a 21 nA tail between the summing node and vdd against a 10.5 nA source, so the
 * correction spans about +-10 nA, enough for the shaper's offsets over R1 at four sigma. A single
 * PMOS on hold, tried first, changed its gain exponentially with the correction and left the loop ten
 * times slower in some mismatch samples.
-xis1 isrc1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, 10.5 nA, half the main reference
-xis2 isrc2 vbp isrc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
-xis3 isrc3 vbp isrc2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
-xis4 blh vbp isrc3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xis1 isrc1 pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two PMOS units in series, 10.5 nA, half the main reference
+xis2 blh pmir isrc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 * Each side is six lvt devices in series, because the kit bins lvt no longer than 8 um.
 xninj1 blh hold inj1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ moderate inversion for a wide linear range and about 30 nS at balance
 xninj2 inj1 hold inj2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
@@ -181,8 +200,7 @@ xndump6 dump5 vbl itail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.
 xitail itail sref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 21 nA, five sink reference cells
 
 * injector reference, apart from the transconductor's so that the mode switch does not disturb it
-xpsr1 sstack vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 21 nA, as the main reference
-xpsr2 sref vbp sstack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xpsr sref pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the PMOS unit, 21 nA
 xds0 sref sref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit current cell, long for matching
 xds1 sref sref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 xds2 sref sref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
