@@ -178,12 +178,14 @@ xcint hold vdd sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9 $ about 1.6 pF, half of 
 xcinl hold vss sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9 $ about 1.6 pF, tau about 200 us at tt with the loop gain of the shaper
 
 * injection into the summing node
-* An NMOS pair steers a 21 nA tail between the summing node and vdd against a 10.5 nA source, so the
-* correction spans about +-10 nA, enough for the shaper's offsets over R1 at four sigma. A single
+* An NMOS pair steers a 27 nA tail between the summing node and vdd against a 14 nA source, so the
+* correction spans about +-13 nA. Ten samples at 1.62 V needed from -10.6 to +9.3 nA. A single
 * PMOS on hold, tried first, changed its gain exponentially with the correction and left the loop ten
 * times slower in some mismatch samples.
-xis1 isrc1 pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two PMOS units in series, 10.5 nA, half the main reference
+* The source is two thirds of a PMOS unit, half of the tail that xitail actually carries, about 27 nA.
+xis1 isrc1 pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS unit in series with two in parallel, 14 nA
 xis2 blh pmir isrc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xis3 blh pmir isrc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 * Each side is six lvt devices in series, because the kit bins lvt no longer than 8 um.
 xninj1 blh hold inj1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ moderate inversion for a wide linear range and about 30 nS at balance
 xninj2 inj1 hold inj2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
@@ -197,7 +199,7 @@ xndump3 dump2 vbl dump3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.
 xndump4 dump3 vbl dump4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xndump5 dump4 vbl dump5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xndump6 dump5 vbl itail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
-xitail itail sref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 21 nA, five sink reference cells
+xitail itail sref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ five sink reference cells, 27 nA, as the wide device sits in another bin
 
 * injector reference, apart from the transconductor's so that the mode switch does not disturb it
 xpsr sref pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the PMOS unit, 21 nA
