@@ -18,7 +18,7 @@ xpre7 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 xpre8 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 xpre9 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 xprecopy pmir pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above, 21 nA
-xpmir pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS unit for the local references, gm/ID 22
+xpmir pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS unit for the local references
 
 * local reference, 20 cells of 1 nA
 xpref ref pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the PMOS unit, 21 nA
@@ -171,11 +171,11 @@ xparkbp parkb park vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 * Half of the capacitance returns to vss so that the supply ramp leaves hold near mid-supply, close to
 * its operating point. Referred to vdd alone, hold started at vdd with the injector off and had to slew
 * about 0.9 V at 13 mV/us, which took longer than the reset.
-* The pair delivers its whole tail current while a large pulse passes, and that charge is the undershoot
-* after the pulse. The capacitance sets it against the loop's time constant, 100 us at ss_cold, where the
-* loop is fastest and the pulses widest, and 350 us at ff_hot.
+* The pair delivers its whole tail current while a large pulse passes, and that charge leaves an
+* undershoot after the pulse, largest at ss_cold, where the pulses are widest. Twice the first-cut
+* capacitance halves it, and the slow time constant is then 140 us at ss_cold and 230 us at ff_hot.
 xcint hold vdd sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9 $ about 1.6 pF, half of the integrator
-xcinl hold vss sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9 $ about 1.6 pF, tau about 200 us at tt with the loop gain of the shaper
+xcinl hold vss sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9 $ about 1.6 pF, tau about 180 us at tt with the loop gain of the shaper
 
 * injection into the summing node
 * An NMOS pair steers a 27 nA tail between the summing node and vdd against a 14 nA source, so the
