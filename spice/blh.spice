@@ -1,9 +1,27 @@
 * baseline holder
 .subckt blh vsh vbl rst blh vbn vbp vdd vss
 
+* reference divider
+* A long narrow PMOS at vbp ran in weak inversion while the vbp unit does not, so its current rose to
+* 1.37 nA a cell at ss_cold and fell to 0.89 nA at ff_hot. The loop was then 3.4 times faster at ss_cold
+* than at ff_hot, and its undershoot after a large pulse too large there. A copy in the unit's own region
+* holds about 215 nA at every corner, and NMOS cells divide it by ten.
+xpdiv pre vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 215 nA within 3% over corners
+xpre0 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit current cell, ten in the divider
+xpre1 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre2 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre3 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre4 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre5 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre6 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre7 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre8 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xpre9 pre pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xprecopy pmir pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above, 21 nA
+xpmir pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS unit for the local references
+
 * local reference, 20 cells of 1 nA
-xpref1 stack vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, 21 nA at the vbp unit's gate voltage, gm/ID 11
-xpref2 ref vbp stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xpref ref pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the PMOS unit, 21 nA
 xd0 ref ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 24, weak inversion so that currents follow the cell count
 xd1 ref ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 xd2 ref ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
@@ -94,8 +112,8 @@ xsconn out connslow hold vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 xsconp out connslowb hold vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the device above
 xsdumn hold connslowb hold vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ full switch width
 xsdump hold connslow hold vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ full switch width
-xsdumpn out connb dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xsdumpp out conn dump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xsdumpn out park dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xsdumpp out parkb dump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * slow gate drive, edges of about 100 ns
 xslown connslow connb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1 uA
@@ -136,22 +154,38 @@ xnorn2 connb delayend vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xconnn conn connb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
 xconnp conn connb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
 
+* parking gate, break before make
+* The output reaches the dump node only once rstd has fallen, after the slow switches to hold are open.
+* While both paths conducted, the follower's offset of about 2 mV drove charge into hold through the
+* closing switch and lifted the baseline by 0.3 mV at ff_hot.
+xparkp1 parkstack1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+xparkp2 parkstack2 rstd parkstack1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+xparkp3 park delayend parkstack2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+xparkn1 park rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xparkn2 park rstd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xparkn3 park delayend vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xparkbn parkb park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xparkbp parkb park vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+
 * integrator, split between the rails
 * Half of the capacitance returns to vss so that the supply ramp leaves hold near mid-supply, close to
 * its operating point. Referred to vdd alone, hold started at vdd with the injector off and had to slew
 * about 0.9 V at 13 mV/us, which took longer than the reset.
-xcint hold vdd sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7 $ about 0.8 pF, half of the integrator
-xcinl hold vss sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7 $ about 0.8 pF, tau about 95 us at tt with the loop gain of the shaper
+* The pair delivers its whole tail current while a large pulse passes, and that charge leaves an
+* undershoot after the pulse, largest at ss_cold, where the pulses are widest. Twice the first-cut
+* capacitance halves it, and the slow time constant is then 140 us at ss_cold and 230 us at ff_hot.
+xcint hold vdd sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9 $ about 1.6 pF, half of the integrator
+xcinl hold vss sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9 $ about 1.6 pF, tau about 180 us at tt with the loop gain of the shaper
 
 * injection into the summing node
-* An NMOS pair steers a 21 nA tail between the summing node and vdd against a 10.5 nA source, so the
-* correction spans about +-10 nA, enough for the shaper's offsets over R1 at four sigma. A single
+* An NMOS pair steers a 27 nA tail between the summing node and vdd against a 14 nA source, so the
+* correction spans about +-13 nA. Ten samples at 1.62 V needed from -10.6 to +9.3 nA. A single
 * PMOS on hold, tried first, changed its gain exponentially with the correction and left the loop ten
 * times slower in some mismatch samples.
-xis1 isrc1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, 10.5 nA, half the main reference
-xis2 isrc2 vbp isrc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
-xis3 isrc3 vbp isrc2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
-xis4 blh vbp isrc3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+* The source is two thirds of a PMOS unit, half of the tail that xitail actually carries, about 27 nA.
+xis1 isrc1 pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS unit in series with two in parallel, 14 nA
+xis2 blh pmir isrc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
+xis3 blh pmir isrc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 * Each side is six lvt devices in series, because the kit bins lvt no longer than 8 um.
 xninj1 blh hold inj1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ moderate inversion for a wide linear range and about 30 nS at balance
 xninj2 inj1 hold inj2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
@@ -165,11 +199,10 @@ xndump3 dump2 vbl dump3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.
 xndump4 dump3 vbl dump4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xndump5 dump4 vbl dump5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
 xndump6 dump5 vbl itail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
-xitail itail sref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 21 nA, five sink reference cells
+xitail itail sref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ five sink reference cells, 27 nA, as the wide device sits in another bin
 
 * injector reference, apart from the transconductor's so that the mode switch does not disturb it
-xpsr1 sstack vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 21 nA, as the main reference
-xpsr2 sref vbp sstack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
+xpsr sref pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the PMOS unit, 21 nA
 xds0 sref sref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit current cell, long for matching
 xds1 sref sref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 xds2 sref sref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
