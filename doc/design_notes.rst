@@ -299,6 +299,45 @@ False operating points of the holder benches
    Fix: the benches include ``bench/frontend_guess.spi``, with rail clamps and nodesets, and each
    checks its operating point, including the tail, before it measures.
 
+Baseline moved when the holder parked its output
+   Symptom: the baseline moved 0.40 mV between rst's fall and 100 us later, 0.36 mV of it within
+   the first 14 us (``frontend_startup``, ff_hot).
+   Cause: two parts. While the slow switch to the hold node was still closing, the output already
+   sat on the dump node, and the follower's offset of about 2 mV drove charge into the hold node
+   (0.20 mV with 20 ns steps). The rest came from the simulator: the default 1 pS gmin against
+   the 1 nA slow pair gave a false 0.3 mV slow-mode offset, and 200 ns steps left 1.1 mV across a
+   closed switch.
+   Fix: the parking gate breaks before it makes, and the bench runs with gmin = 1e-15 S,
+   rshunt = 1e14 Ohm and 20 ns steps, which gives 0.015 to 0.051 mV. The whole-channel benches
+   still run with the default gmin and 500 ns steps, and how much that moves their figures has
+   not been measured.
+
+Holder's undershoot after a large event at ss_cold
+   Symptom: 1.52 mV left 5 us after the peak of a 2 fC event (``tail``, ss_cold), against 1 mV.
+   Cause: the holder's pair delivers its whole tail current while the pulse passes. With the loop
+   opened its share was -0.92 mV (tt), -1.90 mV (ss_cold) and -0.52 mV (ff_hot), against the front
+   end's own +0.51, +0.41 and +1.47 mV. The loop was 3.4 times faster at ss_cold than at ff_hot,
+   because its vbp copy ran in weak inversion, so no single loop speed served both corners.
+   Fix: the holder's references come from one copy of the vbp unit divided by ten NMOS cells,
+   which brings the spread of the slow time constant down to 1.6 times, the integrator is doubled
+   to two 1.6 pF halves, and the vgz hold is 3 pF. The tail is 0.28 (tt), 0.48 (ss_cold) and
+   0.49 mV (ff_hot).
+
+Doubled integrator slowed the start-up
+   Symptom: with the old references and the integrator doubled, the baseline was still 0.73 mV off
+   when rst fell, and baseline_shift read 0.40 mV (``frontend_startup``, ff_hot).
+   Cause: the fast mode at ff_hot became too slow to settle between the Cf release and rst's fall.
+   Fix: the divided reference speeds the ff_hot loop back up (fast time constant 11.0 us), which
+   gives 0.032 mV.
+
+Injector range off centre
+   Symptom: one of ten mismatch samples used all but 1.5 nA of the injector's positive range (the
+   operating point of ``tail`` by hand, tt, 1.62 V, seeds 1 to 10).
+   Cause: the injector's tail carries about 27 nA rather than 21 nA, against a source of about
+   11 nA.
+   Fix: the source is about 14 nA. Over the ten samples the baseline sits within -2.7 to +5.0 mV
+   of VBL and at least 2.7 nA of range is left.
+
 Integration of the whole channel
 --------------------------------
 
