@@ -31,16 +31,26 @@ after reset.
 | iref | analog input | 1 uA into the pin | reference of every bias current |
 | ithr | analog input | 0 to 2 uA into the pin | threshold through the channel's 100 kOhm on VBL, 1 uA is 100 mV (0.5 fC) |
 | clk | digital input | 10 MHz | calibration logic only, may stop after cal_done |
-| rst | digital input | active high | restarts calibration, puts the BLH in fast mode, clears the PD |
+| rst | digital input | active high, every pulse at least 120 us wide | shorts Cf for the first 31 to 33 us, puts the BLH in fast mode, clears the PD; calibration restarts when it falls |
 | read | digital input | active high | connects the held peak to pdo once it is held; its falling edge re-arms the PD |
 | pdo | analog output | VBL to VBL + 0.46 V | held peak, driven while read is high, into 1 pF |
 | flag | digital output | CMOS | discriminator output |
 | trim[4:0], cal_done | digital outputs | CMOS | trim word and calibration done, from the logic through kit buffers |
 
-Hold rst high for at least 50 us after the supply is up. Calibration starts when rst falls and
-cal_done rises 14.4 us later. Raise read after flag. pdo is connected only once the peak is held,
-so a read raised with flag waits for the peak: pdo is within 1 mV of its final value 2.7 us after
-flag at most (pd_cases bench, schematic, 0.05 fC at ff_hot; 1.4 us for 2 fC).
+Hold rst high for at least 120 us from the time the supply is up, and make every later rst pulse
+at least 120 us wide too. The charge amplifier's feedback capacitor is shorted only for the first
+31 to 33 us of each pulse, so the fast baseline holder absorbs its release before rst falls.
+Calibration starts when rst falls and cal_done rises 14.4 to 14.5 us later. No charge may arrive
+from the release of the short to cal_done, a window of about 102 us for a 120 us pulse (W - 31.6 +
+14.4 us for a pulse W us wide), because a photon in that window moves the baseline that the search
+trims against. If rst rises again within about 50 us of its previous fall, the short does not act
+again and the whole pulse must be free of charge. These figures come from the start-up bench
+(`frontend_startup`) on the schematic at tt, ss_cold and ff_hot.
+
+Raise read after flag. pdo is connected only once the peak is held, so a read raised with flag waits
+for the peak. In the first cut of the peak detector pdo was within 1 mV of its final value 2.7 us
+after flag at most (pd_cases bench, schematic, 0.05 fC at ff_hot; 1.4 us for 2 fC); the present
+detector has not been measured for this.
 
 ## Results
 
