@@ -36,21 +36,22 @@ vheld heldsrc 0 1.05
 rheld heldsrc hold 1e9
 xch hold vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
-* loop opened at the feedback probe inside the core
+* loop opened at the core's feedback input
 * The probe sits between the low-impedance buffer output and the gates and switches on vm, so
 * voltage injection alone gives the loop gain.
+vprobe fbin out dc 0 ac 0
 xbias vbn vnl vpl vdd vss pdbias
-xcore vsh hold pdo out out out pk above trk trk boost 0 gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss pdcore
+xcore vsh hold pdo out fbin out cy abvn trk trk boost 0 gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss pdcore
 cpdo pdo 0 1p
 
 .control
 set num_threads=1
 let pm_min = 1000
-alter @v.xcore.vprobe[acmag] = 1
+alter vprobe acmag = 1
 foreach level 0.85 1.05 1.31
   alter vheld dc = $level
   ac dec 40 1k 2g
-  let tl = -v(out)/v(xcore.fbin)
+  let tl = -v(out)/v(fbin)
   let tmag = db(tl)
   let tph = 180/pi*cph(tl)
   meas ac ugf when tmag=0 fall=1

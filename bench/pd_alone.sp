@@ -52,12 +52,13 @@ rflag flags flag 50
 vread reads 0 pulse(0 {vdd} {tread} 1n 1n 2u 100u)
 rread reads read 50
 
-xpd vsh flag cal_done read rst pdo vbl vbn vbp vdd vss peakdet
+xpd vsh pdo out fb cy abvn snk trk boost ret gsn gsnb con conb gvs fbon fbonb rden rdenb vbn vnl vpl vdd vss peakdet_core
+xctl flag cal_done read rst out fb cy abvn snk trk boost ret gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss peakdet_ctrl
 cpdo pdo 0 1p
 
 .control
 set num_threads=1
-save v(src) v(vsh) v(pdo) v(xpd.hold) v(xpd.pq) v(flag) i(vdd)
+save v(src) v(vsh) v(pdo) v(xpd.hold) v(xctl.pq) v(flag) i(vdd)
 let error_max = 0
 let drop_max = 0
 
@@ -70,7 +71,7 @@ foreach delay 20n 100n
   meas tran vheld avg v(pdo) from=9.6u to=9.9u
   meas tran vhold avg v(xpd.hold) from=7.5u to=7.9u
   meas tran t_arm when v(flag)=0.9 rise=1
-  meas tran t_latch when v(xpd.pq)=0.9 rise=1
+  meas tran t_latch when v(xctl.pq)=0.9 rise=1
   meas tran hold_top max v(xpd.hold) from=$&t_arm to=$&t_latch
   meas tran hold_latch find v(xpd.hold) at=$&t_latch
   let error_mv = abs(vheld - vpeak)*1000

@@ -62,12 +62,13 @@ rflag flags flag 50
 vread reads 0 pwl(0 0 17u 0 17.001u {vdd} 19u {vdd} 19.001u 0 {tflagb} 0 {tflagb+1n} {vdd} {tflagb+4u} {vdd} {tflagb+4.001u} 0)
 rread reads read 50
 
-xpd vsh flag cal_done read rst pdo vbl vbn vbp vdd vss peakdet
+xpd vsh pdo out fb cy abvn snk trk boost ret gsn gsnb con conb gvs fbon fbonb rden rdenb vbn vnl vpl vdd vss peakdet_core
+xctl flag cal_done read rst out fb cy abvn snk trk boost ret gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss peakdet_ctrl
 cpdo pdo 0 1p
 
 .control
 set num_threads=1
-save v(src) v(vsh) v(pdo) v(xpd.hold) v(flag) v(read) v(xpd.pq)
+save v(src) v(vsh) v(pdo) v(xpd.hold) v(flag) v(read) v(xctl.pq)
 tran 1n 32u 0 20n
 
 * case a: the first event after calibration is held
@@ -86,7 +87,7 @@ let valid_level = held_b - 1m
 meas tran t_valid when v(pdo)=$&valid_level cross=last from=$&flag_b to=$&tend
 let flag_to_pdo_us = (t_valid - flag_b)*1e6
 echo "flag_to_pdo_us = $&flag_to_pdo_us"
-meas tran t_latch when v(xpd.pq)=0.9 rise=last
+meas tran t_latch when v(xctl.pq)=0.9 rise=last
 let flag_to_latch_us = (t_latch - flag_b)*1e6
 echo "flag_to_latch_us = $&flag_to_latch_us"
 

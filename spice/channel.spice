@@ -15,7 +15,8 @@ xcsa in vcsa vgf vbn vbp rst vdd vss csa
 xshaper vcsa vcsa_ref vgz blh vsh vbl vbn vbp vdd vss shaper
 xblh vsh vbl rst blh vbn vbp vdd vss blh
 xdisc vsh vbl ithr trim4 trim3 trim2 trim1 trim0 cal_done flag vbn vbp vdd vss disc
-xpd vsh flag cal_done read rst pdo vbl vbn vbp vdd vss peakdet
+xpd vsh pdo pd_out pd_fb pd_cy pd_abvn pd_snk pd_trk pd_boost pd_ret pd_gsn pd_gsnb pd_con pd_conb pd_gvs pd_fbon pd_fbonb pd_rden pd_rdenb vbn pd_vnl pd_vpl vdd vss peakdet_core
+xpdc flag cal_done read rst pd_out pd_fb pd_cy pd_abvn pd_snk pd_trk pd_boost pd_ret pd_gsn pd_gsnb pd_con pd_conb pd_gvs pd_fbon pd_fbonb pd_rden pd_rdenb pd_vnl pd_vpl vdd vss peakdet_ctrl
 
 * wire loads, estimates for a 250 um pixel
 cw_in in vss 30f $ wire load estimate, bump to CSA gate

@@ -1,12 +1,29 @@
 * multi-phase peak detector
 
-.subckt peakdet vsh flag cal_done read rst pdo vbl vbn vbp vdd vss
+* drawn analog core with Chold
+.subckt peakdet_core vsh pdo out fb cy abvn snk trk boost ret gsn gsnb con conb gvs fbon fbonb rden rdenb vbn vnl vpl vdd vss
 xbias vbn vnl vpl vdd vss pdbias
+xcore vsh hold pdo out fb out cy abvn snk trk boost ret gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss pdcore
+xch hold vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF
+.ends peakdet_core
+
+* phase control, not drawn
+.subckt peakdet_ctrl flag cal_done read rst out fb cy abvn snk trk boost ret gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss
 xlogic flag cal_done read rst pk above conb fbon snk trk boost ret gsn gsnb pq pqb rden rdenb vnl vpl vdd vss pdlogic
 xramp pq pqb gvs fbon fbonb con conb vnl vpl vdd vss pdramp
-xcore vsh hold pdo out out out pk above snk trk boost ret gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss pdcore
-xch hold vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF
-.ends peakdet
+
+* sharpen the slow detector edge
+xic1 cy vss vss vdd vdd pkn sky130_fd_sc_hd__inv_1
+xic2 pkn vss vss vdd vdd pk sky130_fd_sc_hd__inv_1
+
+* buffer the comparator after its current-limited inverter
+xac2 abvn vss vss vdd vdd above sky130_fd_sc_hd__inv_1
+
+* close the read-phase loop
+* The probe cannot be drawn in the core, so the core brings its feedback input out on fb and
+* the loop benches open the loop here or at that port.
+vprobe fb out dc 0 ac 0
+.ends peakdet_ctrl
 
 * local bias
 * Only xmb sees the shared vbn line. Every other current source runs from the local diodes, so
@@ -23,7 +40,7 @@ xcnl vss vnl vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 .ends pdbias
 
 * analog core
-.subckt pdcore vsh hold pdo out fb drv pk above snk trk boost ret gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss
+.subckt pdcore vsh hold pdo out fb drv cy abvn snk trk boost ret gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss
 
 * amplifier input pair, common centroid ABBA with end dummies
 xm1a n1 hold tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 18, lvt for tail headroom at 0.8 V, small gate charge on Chold
@@ -59,10 +76,8 @@ xcsp nrcr fbonb nccr vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 xvs vsh gvs vm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ passes 0.8 to 1.31 V with its gate at vss, small gate charge
 
 * inverting input from the own output, only once xvs is off
-* The loop benches open the read-phase loop at vprobe.
-vprobe fbin fb dc 0 ac 0
-xvon fbin fbon vm vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ gate area of xvop, so their charge on vm cancels
-xvop fbin fbonb vm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ switch half, lvt for the 0.8 to 1.4 V signal range
+xvon fb fbon vm vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ gate area of xvop, so their charge on vm cancels
+xvop fb fbonb vm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ switch half, lvt for the 0.8 to 1.4 V signal range
 
 * charging path, current limit then the driven PMOS
 * The path is open only while xvs is fully on, so Chold never follows a floating vm.
@@ -116,10 +131,6 @@ xrdp out rdenb pdo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 xdet cy n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.25 uA at balance
 xdetn cy vnl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit
 
-* sharpen the slow detector edge
-xic1 cy vss vss vdd vdd pkn sky130_fd_sc_hd__inv_1
-xic2 pkn vss vss vdd vdd pk sky130_fd_sc_hd__inv_1
-
 * Chold against the input, for the return to tracking
 * After a read Chold is brought down to just above the input while vm still follows the own
 * output, so vm meets vsh at nearly its own level and gives up little charge. Chold stays
@@ -137,7 +148,6 @@ xab1 abp ca vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xab2 abvn vpl abp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.06 of a bias unit
 xab3 abvn vnl abn vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.06 of a bias unit
 xab4 abn ca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
-xac2 abvn vss vss vdd vdd above sky130_fd_sc_hd__inv_1
 
 .ends pdcore
 
