@@ -9,7 +9,7 @@ CROSSED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold,ss_rc_low,ff_rc_high,tt_rc_h
 CROSSED_BENCHES := loop_vbl loop_csa noise loop_shaper1 loop_shaper2 blh_mode loop_blh disc_dc disc_tran \
 	loop_pd pd_write pd_alone
 
-.PHONY: all deps gmid logic channel check tests crossed clean
+.PHONY: all deps gmid logic channel layout check tests crossed clean
 
 all: deps gmid logic channel
 
@@ -30,6 +30,11 @@ logic: build/cal/cal_cosim.vvp
 build/cal/cal_cosim.vvp: rtl/cal.sv rtl/cal_cosim.sv
 	mkdir -p build/cal
 	iverilog -g2012 -o $@ rtl/cal_cosim.sv rtl/cal.sv
+
+layout: build/peakdet_core.gds
+
+build/peakdet_core.gds: layout/peakdet.py spice/peakdet.spice
+	$(PYTHON) layout/peakdet.py
 
 channel: logic
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt

@@ -170,3 +170,260 @@ class Drawing:
         library = gdstk.Library()
         library.add(self.cell)
         library.write_gds(path)
+
+
+# Netlist of the drawn leaf
+def read_subcircuits(path):
+    """Each subcircuit of a SPICE file as its ports and element lines, continuations joined."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        text = raw.split("$")[0].rstrip()
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        elif text and not text.startswith("*"):
+            lines.append(text)
+    subcircuits, current = {}, None
+    for text in lines:
+        words = text.split()
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            subcircuits[current] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current:
+            subcircuits[current][1].append(words)
+    return subcircuits
+
+
+def flatten(subcircuits, name, mapping=None):
+    """Kit devices of a subcircuit, its own subcircuits opened, with nets named at the top."""
+    ports, elements = subcircuits[name]
+    mapping = mapping or {port: port for port in ports}
+    devices = []
+    for words in elements:
+        nets = [word for word in words[1:] if "=" not in word]
+        params = dict(word.split("=") for word in words[1:] if "=" in word)
+        child = nets.pop()
+        nets = [mapping.get(net, net) for net in nets]
+        if child in subcircuits:
+            child_ports = subcircuits[child][0]
+            devices += flatten(subcircuits, child, dict(zip(child_ports, nets)))
+        else:
+            devices.append({"name": words[0], "model": child.replace("sky130_fd_pr__", ""), "nets": nets,
+                            "w": float(params.get("w", 0)), "l": float(params.get("l", 0))})
+    return devices
+
+
+# Floorplan
+# One row of devices, n-type, then the resistors, then p-type in one n well. Gates leave the
+# row downwards and sources, drains and resistor ends upwards, each on met1 to a channel of
+# met2 tracks, one track a net. Nets in both channels are joined by met3 at the left edge, and
+# the MIM capacitors sit above the upper channel.
+SPACE = 0.9
+TRACK = 0.6
+SEGMENT = 12.0
+RES_PITCH = 1.0
+PAIR = ["xmd1", "xm1a", "xm2a", "xm2b", "xm1b", "xmd2"]
+RINGS = [["xtpn", "xsn1"], ["xtpp"]]
+FINGERS = {"xm5": 2}
+SHIELDED = ["vss", "hold", "vdd"]
+
+
+class Core(Drawing):
+    """The peak detector's analog core with Chold."""
+
+    def __init__(self, devices):
+        super().__init__("peakdet_core")
+        self.up, self.down, self.drops = [], [], []
+        self.top = 0.0
+        self.devices = {device["name"]: device for device in devices}
+        mos = [device for device in devices if "fet" in device["model"]]
+        order = PAIR + [device["name"] for device in mos if device["name"] not in PAIR]
+        nmos = [name for name in order if self.devices[name]["model"].startswith("n")]
+        pmos = [name for name in order if self.devices[name]["model"].startswith("p")]
+
+        # Place n-type devices, resistors and p-type devices
+        x = self.row(nmos, 1.0)
+        x = self.resistors([device for device in devices if "res" in device["model"]], x + 2.0)
+        pmos_start = x + 2.5
+        x = self.row(pmos, pmos_start + 1.0)
+        self.strip(0.0, pmos_start - 1.5, "p")
+        self.strip(pmos_start, x, "n")
+        self.box("nwell", pmos_start - 0.4, -1.8, x + 0.4, self.pmos_top + 0.4)
+        self.mims([device for device in devices if "mim" in device["model"]])
+
+    def row(self, names, x):
+        """Devices side by side from x, rings drawn round their groups; returns the next free x."""
+        self.pmos_top = getattr(self, "pmos_top", 0.0)
+        placed = set()
+        for name in names:
+            if name in placed:
+                continue
+            group = next((ring for ring in RINGS if name in ring), [name])
+            ring_left = x
+            if group in RINGS:
+                x += 1.0
+            for member in group:
+                x = self.device(self.devices[member], x) + SPACE
+                placed.add(member)
+            if group in RINGS:
+                height = max(self.devices[member]["w"] / FINGERS.get(member, 1) for member in group)
+                ring_right = x - SPACE + 0.6
+                self.ring(ring_left, ring_right, height + 0.6, self.devices[name]["model"][0])
+                x = ring_right + 1.0
+        return x
+
+    def device(self, device, x):
+        """One MOSFET, or its fingers in parallel, from x with its diffusion on y = 0."""
+        kind, model = device["model"][0], device["model"]
+        drain, gate, source, _ = device["nets"]
+        fingers = FINGERS.get(device["name"], 1)
+        width, length = device["w"] / fingers, device["l"]
+        for finger in range(fingers):
+            centre = x + length / 2 + 0.29
+            points = self.mos(centre, width / 2, kind, width, length, lvt="lvt" in model, gate="bottom")
+            self.up.append((points["s"][0], width, source, 0.23))
+            self.up.append((points["d"][0], width, drain, 0.23))
+            self.down.append((points["g"][0], points["g"][1], gate, 0.23))
+            self.top = max(self.top, width)
+            if kind == "p":
+                self.pmos_top = max(self.pmos_top, width)
+            x = centre + length / 2 + 0.29 + (SPACE if finger < fingers - 1 else 0)
+        return x
+
+    def ring(self, x0, x1, top, kind):
+        """A guard ring of tap from the tap strip up to top, round x0 to x1."""
+        implant = "psdm" if kind == "n" else "nsdm"
+        for box in ((x0, -1.4, x0 + 0.4, top + 0.4), (x1, -1.4, x1 + 0.4, top + 0.4), (x0, top, x1 + 0.4, top + 0.4)):
+            self.box("tap", *box)
+            self.box(implant, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+            self.box("li", *box)
+
+        # Keep the contacts clear of the corners and of the strip's own
+        self.cuts("licon", x0, -0.8, x0 + 0.4, top - 0.1, 0.17, 0.34, 0.12)
+        self.cuts("licon", x1, -0.8, x1 + 0.4, top - 0.1, 0.17, 0.34, 0.12)
+        self.cuts("licon", x0 + 0.5, top, x1 - 0.1, top + 0.4, 0.17, 0.34, 0.12)
+        self.top = max(self.top, top + 0.4)
+
+    def strip(self, x0, x1, kind):
+        """A tap strip under the row, on li, joined to its rail by one met1 drop at its left end."""
+        self.box("tap", x0, -1.4, x1, -1.0)
+        self.box("psdm" if kind == "p" else "nsdm", x0 - 0.125, -1.525, x1 + 0.125, -0.875)
+        self.box("li", x0, -1.4, x1, -1.0)
+        self.cuts("licon", x0, -1.4, x1, -1.0, 0.17, 0.34, 0.12)
+        self.box("mcon", x0 + 0.2, -1.285, x0 + 0.37, -1.115)
+        self.box("met1", x0 + 0.14, -1.315, x0 + 0.43, -1.085)
+        self.down.append((x0 + 0.285, -1.2, "vss" if kind == "p" else "vdd", 0.29))
+
+    def resistors(self, resistors, x):
+        """Each resistor as an even count of straight segments in series, both ends at the top."""
+        bottom = 2.4
+        for resistor in resistors:
+            count = 2 * math.ceil(resistor["l"] / (2 * SEGMENT))
+            length = snap(resistor["l"] / count)
+            heads = []
+            for index in range(count):
+                heads.append(self.resistor(x + index * RES_PITCH, bottom, length))
+                if index:
+                    # Join each segment to the last, at alternate ends
+                    end = 1 if index % 2 else 0
+                    y = heads[index][end][1]
+                    self.box("met1", x + (index - 1) * RES_PITCH - 0.125, y - 0.5, x + index * RES_PITCH + 0.125, y + 0.5)
+            first, last = resistor["nets"][0], resistor["nets"][1]
+            self.up.append((x, bottom + length + 2.05, first, 0.25))
+            self.up.append((x + (count - 1) * RES_PITCH, bottom + length + 2.05, last, 0.25))
+            self.top = max(self.top, bottom + length + 2.3)
+            x += count * RES_PITCH + 1.5
+        return x
+
+    def mims(self, capacitors):
+        """MIM capacitors in a row above the upper channel, each plate dropped to its track on met4."""
+        self.mim_y = None
+        self.capacitors = capacitors
+
+    def place_mims(self, y):
+        x = 2.0
+        for capacitor in self.capacitors:
+            top, bottom = self.mim(x, y, capacitor["w"], capacitor["l"])
+            for (px, _), net in ((top, capacitor["nets"][0]), (bottom, capacitor["nets"][1])):
+                self.drops.append((px, y, net))
+            x += capacitor["w"] + 4.0
+
+    # Wiring
+    def channels(self, ports):
+        """Tracks for every net, met1 drops onto them, met3 links between the channels, port labels."""
+        upper_nets = [net for *_, net, _ in self.up] + [net for *_, net in self.drops]
+        lower_nets = [net for *_, net, _ in self.down]
+        upper = self.tracks(upper_nets)
+        lower = self.tracks(lower_nets)
+        upper_base = self.top + 1.2
+        lower_base = -2.4
+        mim_y = upper_base + len(upper) * TRACK + 1.5
+        self.place_mims(mim_y)
+        upper_nets = [net for *_, net, _ in self.up] + [net for *_, net in self.drops]
+        upper_y = {net: upper_base + index * TRACK for index, net in enumerate(upper)}
+        lower_y = {net: lower_base - index * TRACK for index, net in enumerate(lower)}
+
+        # Join each net across the channels at the left edge
+        linked = [net for net in upper if net in lower_y]
+        link_x = {net: -1.0 - index * 0.8 for index, net in enumerate(linked)}
+        for net, x in link_x.items():
+            self.box("met3", x - 0.15, lower_y[net], x + 0.15, upper_y[net])
+            self.via2(x, lower_y[net])
+            self.via2(x, upper_y[net])
+
+        # Drop each terminal onto its track
+        spans = {}
+        for x, y, net, width in self.up:
+            self.box("met1", x - width / 2, y - 0.1, x + width / 2, upper_y[net])
+            self.via1(x, upper_y[net])
+            spans.setdefault(("upper", net), []).append(x)
+        for x, y, net, width in self.down:
+            self.box("met1", x - width / 2, lower_y[net], x + width / 2, y + 0.1)
+            self.via1(x, lower_y[net])
+            spans.setdefault(("lower", net), []).append(x)
+        for x, y, net in self.drops:
+            self.box("met4", x - 0.2, upper_y[net] - 0.165, x + 0.2, y + 0.5)
+            self.via3(x, upper_y[net])
+            self.via2(x, upper_y[net])
+            self.box("met3", x - 0.25, upper_y[net] - 0.25, x + 0.25, upper_y[net] + 0.25)
+            spans.setdefault(("upper", net), []).append(x)
+        for net, x in link_x.items():
+            spans[("upper", net)].append(x)
+            spans[("lower", net)].append(x)
+
+        # Draw the tracks and label the ports on them
+        for (side, net), xs in spans.items():
+            y = (upper_y if side == "upper" else lower_y)[net]
+            left = min(xs) - 0.3
+            self.box("met2", left, y - 0.15, max(xs) + 0.3, y + 0.15)
+            if net in ports and (side == "lower" or net not in lower_y):
+                self.label("met2", net, left + 0.15, y)
+
+    @staticmethod
+    def tracks(nets):
+        """Track order of a channel: the shielded group first, then nets as they are met."""
+        order = [net for net in SHIELDED if net in nets]
+        for net in nets:
+            if net not in order:
+                order.append(net)
+        return order
+
+
+def main():
+    root = Path(__file__).resolve().parent.parent
+    subcircuits = read_subcircuits(root / "spice" / "peakdet.spice")
+    ports = subcircuits["peakdet_core"][0] + ["hold"]
+
+    # Draw, wire and write the core
+    print("reading spice/peakdet.spice")
+    core = Core(flatten(subcircuits, "peakdet_core"))
+    core.channels(ports)
+    output = root / "build" / "peakdet_core.gds"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    core.write(str(output))
+    print(f"wrote {output.relative_to(root)}: {len(core.devices)} devices")
+
+
+if __name__ == "__main__":
+    main()

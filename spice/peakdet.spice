@@ -109,16 +109,6 @@ xmbst nskc vnl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4
 xgnn out gsn midn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ regular threshold, low leakage
 xgnp out gsnb midn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ regular threshold
 
-* wire loads
-cw_hold hold vss 5f $ wire load estimate, Chold top plate to the pair and switches
-cw_out out vss 10f $ wire load estimate, output to guards, read switch and feedback
-cw_n1 n1 vss 3f $ wire load estimate
-cw_vm vm vss 3f $ wire load estimate
-cw_gchg gchg vss 3f $ wire load estimate, gate switch to the charging PMOS
-cw_midp midp vss 3f $ wire load estimate, T-switch middle node with its guard
-cw_midn midn vss 3f $ wire load estimate, sink T-switch middle node with its guard
-cw_nccr nccr vss 2f $ wire load estimate, read-phase compensation switch
-
 * read switch
 xrdn out rden pdo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, well below the buffer output resistance
 xrdp out rdenb pdo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch half, lvt for the 0.8 to 1.4 V signal range
