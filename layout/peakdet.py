@@ -58,18 +58,21 @@ class Drawing:
 
     def via1(self, x, y):
         """A via between met1 and met2 centred on (x, y)."""
+        x, y = round(x, 2), round(y, 2)
         self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         self.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
         self.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
     def via2(self, x, y):
         """A via between met2 and met3 centred on (x, y)."""
+        x, y = round(x, 2), round(y, 2)
         self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
     def via3(self, x, y):
         """A via between met3 and met4 centred on (x, y)."""
+        x, y = round(x, 2), round(y, 2)
         self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.box("met3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
         self.box("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
@@ -215,18 +218,27 @@ def flatten(subcircuits, name, mapping=None):
 
 
 # Floorplan
-# One row of devices, n-type, then the resistors, then p-type in one n well. Gates leave the
-# row downwards and sources, drains and resistor ends upwards, each on met1 to a channel of
-# met2 tracks, one track a net. Nets in both channels are joined by met3 at the left edge, and
-# the MIM capacitors sit above the upper channel.
-SPACE = 0.9
-TRACK = 0.6
-SEGMENT = 12.0
-RES_PITCH = 1.0
-PAIR = ["xmd1", "xm1a", "xm2a", "xm2b", "xm1b", "xmd2"]
+# One row of device groups, each n-type on a substrate tap strip or p-type in its own n well,
+# ordered by function so that every net stays short. Gates leave the row downwards and sources,
+# drains and resistor ends upwards, each on met1 to a channel of met2 tracks. A net in both
+# channels is joined by met3 across the row. The MIM capacitors sit above the upper channel.
+GROUPS = [
+    ("n", ["xmb", "xmnd", "xcnl"]), ("p", ["xmpd", "xmpn", "xcpl"]),
+    ("n", ["xmd1", "xm1a", "xm2a", "xm2b", "xm1b", "xmd2", "xm5", "xm7"]), ("p", ["xm3", "xm4", "xm6", "xdet"]),
+    ("n", ["xdetn", "xcsn"]), ("p", ["xcsp"]), ("r", ["xrcr", "xrcw"]),
+    ("p", ["xvs", "xvop"]), ("n", ["xvon", "xgcn"]), ("p", ["xgcp", "xgoff", "xmchg", "xmlim"]), ("r", ["xrs"]),
+    ("n", ["xtpn", "xsn1", "xgpn", "xgnn", "xsn2", "xmska", "xmskb", "xsn3", "xmret", "xsn4", "xmbst", "xrdn"]),
+    ("p", ["xtpp", "xgpp", "xgnp", "xrdp"]),
+    ("n", ["xa1", "xa2", "xa5", "xab3", "xab4"]), ("p", ["xa3", "xa4", "xab1", "xab2"]),
+]
 RINGS = [["xtpn", "xsn1"], ["xtpp"]]
 FINGERS = {"xm5": 2}
 SHIELDED = ["vss", "hold", "vdd"]
+SPACE = 0.9
+GROUP_SPACE = 1.5
+TRACK = 0.6
+SEGMENT = 12.0
+RES_PITCH = 1.0
 
 
 class Core(Drawing):
@@ -237,41 +249,52 @@ class Core(Drawing):
         self.up, self.down, self.drops = [], [], []
         self.top = 0.0
         self.devices = {device["name"]: device for device in devices}
-        mos = [device for device in devices if "fet" in device["model"]]
-        order = PAIR + [device["name"] for device in mos if device["name"] not in PAIR]
-        nmos = [name for name in order if self.devices[name]["model"].startswith("n")]
-        pmos = [name for name in order if self.devices[name]["model"].startswith("p")]
 
-        # Place n-type devices, resistors and p-type devices
-        x = self.row(nmos, 1.0)
-        x = self.resistors([device for device in devices if "res" in device["model"]], x + 2.0)
-        pmos_start = x + 2.5
-        x = self.row(pmos, pmos_start + 1.0)
-        self.strip(0.0, pmos_start - 1.5, "p")
-        self.strip(pmos_start, x, "n")
-        self.box("nwell", pmos_start - 0.4, -1.8, x + 0.4, self.pmos_top + 0.4)
-        self.mims([device for device in devices if "mim" in device["model"]])
+        # Any device missing from the floorplan joins a group of its own kind at the end
+        listed = {name for _, names in GROUPS for name in names}
+        groups = list(GROUPS)
+        for kind in "npr":
+            extra = [device["name"] for device in devices if device["name"] not in listed
+                     and "mim" not in device["model"] and self.kind(device) == kind]
+            if extra:
+                groups.append((kind, extra))
+
+        x = 0.0
+        for kind, names in groups:
+            names = [name for name in names if name in self.devices]
+            if not names:
+                continue
+            end = self.resistors(names, x) if kind == "r" else self.row(names, x)
+            self.strip(x, end, "n" if kind == "p" else "p")
+            if kind == "p":
+                self.box("nwell", x - 0.4, -1.8, end + 0.4, self.well_top + 0.4)
+            x = end + GROUP_SPACE
+        self.width = x
+        self.capacitors = [device for device in devices if "mim" in device["model"]]
+
+    @staticmethod
+    def kind(device):
+        return "r" if "res" in device["model"] else device["model"][0]
 
     def row(self, names, x):
-        """Devices side by side from x, rings drawn round their groups; returns the next free x."""
-        self.pmos_top = getattr(self, "pmos_top", 0.0)
-        placed = set()
+        """MOSFETs side by side from x, rings round their groups; returns the group's right edge."""
+        self.well_top = 0.0
+        x += 0.6
         for name in names:
-            if name in placed:
-                continue
-            group = next((ring for ring in RINGS if name in ring), [name])
-            ring_left = x
-            if group in RINGS:
+            ring = next((ring for ring in RINGS if ring[0] == name), None)
+            if ring:
+                ring_left = x - 0.6
                 x += 1.0
-            for member in group:
-                x = self.device(self.devices[member], x) + SPACE
-                placed.add(member)
-            if group in RINGS:
-                height = max(self.devices[member]["w"] / FINGERS.get(member, 1) for member in group)
+            if any(name in ring[1:] for ring in RINGS):
+                pass
+            x = self.device(self.devices[name], x) + SPACE
+            closing = next((ring for ring in RINGS if ring[-1] == name), None)
+            if closing:
+                height = max(self.devices[member]["w"] / FINGERS.get(member, 1) for member in closing)
                 ring_right = x - SPACE + 0.6
                 self.ring(ring_left, ring_right, height + 0.6, self.devices[name]["model"][0])
-                x = ring_right + 1.0
-        return x
+                x = ring_right + 1.0 + SPACE
+        return x - SPACE + 0.6
 
     def device(self, device, x):
         """One MOSFET, or its fingers in parallel, from x with its diffusion on y = 0."""
@@ -286,8 +309,7 @@ class Core(Drawing):
             self.up.append((points["d"][0], width, drain, 0.23))
             self.down.append((points["g"][0], points["g"][1], gate, 0.23))
             self.top = max(self.top, width)
-            if kind == "p":
-                self.pmos_top = max(self.pmos_top, width)
+            self.well_top = max(self.well_top, width)
             x = centre + length / 2 + 0.29 + (SPACE if finger < fingers - 1 else 0)
         return x
 
@@ -306,7 +328,7 @@ class Core(Drawing):
         self.top = max(self.top, top + 0.4)
 
     def strip(self, x0, x1, kind):
-        """A tap strip under the row, on li, joined to its rail by one met1 drop at its left end."""
+        """A tap strip under a group, on li, joined to its rail by one met1 drop at its left end."""
         self.box("tap", x0, -1.4, x1, -1.0)
         self.box("psdm" if kind == "p" else "nsdm", x0 - 0.125, -1.525, x1 + 0.125, -0.875)
         self.box("li", x0, -1.4, x1, -1.0)
@@ -315,10 +337,12 @@ class Core(Drawing):
         self.box("met1", x0 + 0.14, -1.315, x0 + 0.43, -1.085)
         self.down.append((x0 + 0.285, -1.2, "vss" if kind == "p" else "vdd", 0.29))
 
-    def resistors(self, resistors, x):
+    def resistors(self, names, x):
         """Each resistor as an even count of straight segments in series, both ends at the top."""
         bottom = 2.4
-        for resistor in resistors:
+        x += 0.6
+        for name in names:
+            resistor = self.devices[name]
             count = 2 * math.ceil(resistor["l"] / (2 * SEGMENT))
             length = snap(resistor["l"] / count)
             heads = []
@@ -334,43 +358,22 @@ class Core(Drawing):
             self.up.append((x + (count - 1) * RES_PITCH, bottom + length + 2.05, last, 0.25))
             self.top = max(self.top, bottom + length + 2.3)
             x += count * RES_PITCH + 1.5
-        return x
-
-    def mims(self, capacitors):
-        """MIM capacitors in a row above the upper channel, each plate dropped to its track on met4."""
-        self.mim_y = None
-        self.capacitors = capacitors
-
-    def place_mims(self, y):
-        x = 2.0
-        for capacitor in self.capacitors:
-            top, bottom = self.mim(x, y, capacitor["w"], capacitor["l"])
-            for (px, _), net in ((top, capacitor["nets"][0]), (bottom, capacitor["nets"][1])):
-                self.drops.append((px, y, net))
-            x += capacitor["w"] + 4.0
+        return x - 1.5
 
     # Wiring
-    def channels(self, ports):
+    def wire(self, ports):
         """Tracks for every net, met1 drops onto them, met3 links between the channels, port labels."""
-        upper_nets = [net for *_, net, _ in self.up] + [net for *_, net in self.drops]
-        lower_nets = [net for *_, net, _ in self.down]
-        upper = self.tracks(upper_nets)
-        lower = self.tracks(lower_nets)
-        upper_base = self.top + 1.2
-        lower_base = -2.4
-        mim_y = upper_base + len(upper) * TRACK + 1.5
-        self.place_mims(mim_y)
-        upper_nets = [net for *_, net, _ in self.up] + [net for *_, net in self.drops]
-        upper_y = {net: upper_base + index * TRACK for index, net in enumerate(upper)}
-        lower_y = {net: lower_base - index * TRACK for index, net in enumerate(lower)}
-
-        # Join each net across the channels at the left edge
-        linked = [net for net in upper if net in lower_y]
-        link_x = {net: -1.0 - index * 0.8 for index, net in enumerate(linked)}
-        for net, x in link_x.items():
-            self.box("met3", x - 0.15, lower_y[net], x + 0.15, upper_y[net])
-            self.via2(x, lower_y[net])
-            self.via2(x, upper_y[net])
+        self.place_capacitor_columns()
+        upper_terminals = [(x, net) for x, _, net, _ in self.up] + [(x, net) for x, _, net in self.drops]
+        lower_terminals = [(x, net) for x, _, net, _ in self.down]
+        links = self.links(upper_terminals, lower_terminals)
+        links_at = [(x, net) for net, x in links.items()]
+        upper = self.tracks(upper_terminals + links_at)
+        lower = self.tracks(lower_terminals + links_at)
+        upper_base, lower_base = self.top + 1.2, -2.4
+        upper_y = {net: upper_base + index * TRACK for net, index in upper.items()}
+        lower_y = {net: lower_base - index * TRACK for net, index in lower.items()}
+        self.place_capacitors(max(upper_y.values()) + 1.8)
 
         # Drop each terminal onto its track
         spans = {}
@@ -388,26 +391,80 @@ class Core(Drawing):
             self.via2(x, upper_y[net])
             self.box("met3", x - 0.25, upper_y[net] - 0.25, x + 0.25, upper_y[net] + 0.25)
             spans.setdefault(("upper", net), []).append(x)
-        for net, x in link_x.items():
+
+        # Join each net across the row on met3
+        for net, x in links.items():
+            self.box("met3", x - 0.15, lower_y[net], x + 0.15, upper_y[net])
+            self.via2(x, lower_y[net])
+            self.via2(x, upper_y[net])
             spans[("upper", net)].append(x)
             spans[("lower", net)].append(x)
 
         # Draw the tracks and label the ports on them
         for (side, net), xs in spans.items():
             y = (upper_y if side == "upper" else lower_y)[net]
-            left = min(xs) - 0.3
-            self.box("met2", left, y - 0.15, max(xs) + 0.3, y + 0.15)
+            self.box("met2", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
             if net in ports and (side == "lower" or net not in lower_y):
-                self.label("met2", net, left + 0.15, y)
+                self.label("met2", net, min(xs), y)
 
-    @staticmethod
-    def tracks(nets):
-        """Track order of a channel: the shielded group first, then nets as they are met."""
-        order = [net for net in SHIELDED if net in nets]
-        for net in nets:
-            if net not in order:
-                order.append(net)
-        return order
+    def links(self, upper, lower):
+        """Where each net in both channels crosses the row: inside both spans if they overlap, else
+        at the end of the upper span nearest the lower one, clear of the MIM drops and other links."""
+        taken = [x for x, _, _ in self.drops]
+        places = {}
+        for net in dict.fromkeys(net for _, net in upper):
+            low = [x for x, other in lower if other == net]
+            if not low:
+                continue
+            high = [x for x, other in upper if other == net]
+            start, end = max(min(low), min(high)), min(max(low), max(high))
+            x = (start + end) / 2 if start <= end else (max(high) if min(low) > max(high) else min(high))
+            step = 0
+            while any(abs(x + step - other) < 0.8 for other in taken):
+                step = -step if step > 0 else 0.8 - step
+            places[net] = round(x + step, 2)
+            taken.append(x + step)
+        return places
+
+    def tracks(self, terminals):
+        """Track index of each net in a channel: the shielded nets alone, the rest packed by span."""
+        spans = {}
+        for x, net in terminals:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        index = {net: position for position, net in enumerate(net for net in SHIELDED if net in spans)}
+        ends = []
+        for net in sorted(spans, key=lambda net: spans[net][0]):
+            if net in index:
+                continue
+            low, high = spans[net]
+            free = next((track for track, end in enumerate(ends) if end < low - 1.5), None)
+            if free is None:
+                ends.append(high)
+                free = len(ends) - 1
+            ends[free] = high
+            index[net] = free + len([name for name in SHIELDED if name in spans])
+        return index
+
+    def place_capacitor_columns(self):
+        """Each MIM over the sources and drains of its top plate's net, none overlapping."""
+        self.columns = []
+        x = 0.0
+        for capacitor in sorted(self.capacitors, key=self.capacitor_centre):
+            x = max(x, self.capacitor_centre(capacitor) - capacitor["w"] / 2)
+            self.columns.append((capacitor, x))
+            x += capacitor["w"] + 4.0
+        self.drops = [(x + capacitor["w"] / 2, 0.0, capacitor["nets"][0]) for capacitor, x in self.columns]
+        self.drops += [(x + capacitor["w"] + 1.4, 0.0, capacitor["nets"][1]) for capacitor, x in self.columns]
+
+    def capacitor_centre(self, capacitor):
+        xs = [x for x, _, net, _ in self.up if net == capacitor["nets"][0]]
+        return sum(xs) / len(xs) if xs else 0.0
+
+    def place_capacitors(self, y):
+        for capacitor, x in self.columns:
+            self.mim(x, y, capacitor["w"], capacitor["l"])
+        self.drops = [(x, y, net) for x, _, net in self.drops]
 
 
 def main():
@@ -418,7 +475,7 @@ def main():
     # Draw, wire and write the core
     print("reading spice/peakdet.spice")
     core = Core(flatten(subcircuits, "peakdet_core"))
-    core.channels(ports)
+    core.wire(ports)
     output = root / "build" / "peakdet_core.gds"
     output.parent.mkdir(parents=True, exist_ok=True)
     core.write(str(output))
