@@ -42,7 +42,7 @@ channel: logic
 tests: deps gmid
 	$(PYTHON) -m pytest -q tests
 
-check: deps gmid logic
+check: deps gmid logic layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		start=$$(date +%s); \

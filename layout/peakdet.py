@@ -233,7 +233,7 @@ GROUPS = [
 ]
 RINGS = [["xtpn", "xsn1"], ["xtpp"]]
 FINGERS = {"xm5": 2}
-SHIELDED = ["vss", "hold", "vdd"]
+SHIELDED = ["vss", "hold", "vdd", "midp", "vnl", "midn", "vpl", "vm"]
 SPACE = 0.9
 GROUP_SPACE = 1.5
 TRACK = 0.6
