@@ -232,12 +232,14 @@ GROUPS = [
     ("n", ["xa1", "xa2", "xa5", "xab3", "xab4"]), ("p", ["xa3", "xa4", "xab1", "xab2"]),
 ]
 RINGS = [["xtpn", "xsn1"], ["xtpp"]]
-FINGERS = {"xm5": 2}
+FINGERS = {"xm5": 3, "xm7": 2, "xcpl": 2, "xcnl": 2}
 SHIELDED = ["vss", "hold", "vdd", "midp", "vnl", "midn", "vpl", "vm"]
+QUIET = ["vss", "vdd", "vnl", "vpl"]
 SPACE = 0.9
 GROUP_SPACE = 1.5
 TRACK = 0.6
-SEGMENT = 12.0
+SEGMENT = 40.0
+RES_TOP = 6.0
 RES_PITCH = 1.0
 
 
@@ -264,7 +266,10 @@ class Core(Drawing):
             names = [name for name in names if name in self.devices]
             if not names:
                 continue
-            end = self.resistors(names, x) if kind == "r" else self.row(names, x)
+            if kind == "r":
+                x = self.resistors(names, x + 1.0) + 1.0
+                continue
+            end = self.row(names, x)
             self.strip(x, end, "n" if kind == "p" else "p")
             if kind == "p":
                 self.box("nwell", x - 0.4, -1.8, end + 0.4, self.well_top + 0.4)
@@ -339,12 +344,13 @@ class Core(Drawing):
 
     def resistors(self, names, x):
         """Each resistor as an even count of straight segments in series, both ends at the top."""
-        bottom = 2.4
         x += 0.6
         for name in names:
             resistor = self.devices[name]
             count = 2 * math.ceil(resistor["l"] / (2 * SEGMENT))
             length = snap(resistor["l"] / count)
+            bottom = RES_TOP - 2.08 - length
+            self.res_bottom = min(getattr(self, "res_bottom", 0.0), bottom - 2.3)
             heads = []
             for index in range(count):
                 heads.append(self.resistor(x + index * RES_PITCH, bottom, length))
@@ -356,7 +362,6 @@ class Core(Drawing):
             first, last = resistor["nets"][0], resistor["nets"][1]
             self.up.append((x, bottom + length + 2.05, first, 0.25))
             self.up.append((x + (count - 1) * RES_PITCH, bottom + length + 2.05, last, 0.25))
-            self.top = max(self.top, bottom + length + 2.3)
             x += count * RES_PITCH + 1.5
         return x - 1.5
 
@@ -374,6 +379,8 @@ class Core(Drawing):
         upper_y = {net: upper_base + index * TRACK for net, index in upper.items()}
         lower_y = {net: lower_base - index * TRACK for net, index in lower.items()}
         self.place_capacitors(max(upper_y.values()) + 1.8)
+        if min(lower_y.values()) - 1.0 < getattr(self, "res_bottom", -1e9):
+            sys.exit("the lower channel reaches the resistors' lower heads: lengthen SEGMENT")
 
         # Drop each terminal onto its track
         spans = {}
@@ -399,6 +406,12 @@ class Core(Drawing):
             self.via2(x, upper_y[net])
             spans[("upper", net)].append(x)
             spans[("lower", net)].append(x)
+
+        # Run the quiet nets along the whole channel, so that they shield the tracks between them
+        for side, nets in (("upper", upper_y), ("lower", lower_y)):
+            for net in QUIET:
+                if net in nets:
+                    spans[(side, net)] += [0.0, self.width]
 
         # Draw the tracks and label the ports on them
         for (side, net), xs in spans.items():
