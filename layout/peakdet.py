@@ -233,7 +233,7 @@ GROUPS = [
 ]
 RINGS = [["xtpn", "xsn1"], ["xtpp"]]
 FINGERS = {"xm5": 3, "xm7": 2, "xcpl": 2, "xcnl": 2}
-SHIELDED = ["vss", "hold", "vdd", "midp", "vnl", "midn", "vpl", "vm"]
+SHIELDED = ["midp", "vss", "hold", "vdd", "midn", None, "vnl", "vpl", "vm"]
 QUIET = ["vss", "vdd", "vnl", "vpl"]
 SPACE = 0.9
 GROUP_SPACE = 1.5
@@ -445,7 +445,11 @@ class Core(Drawing):
         for x, net in terminals:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
-        index = {net: position for position, net in enumerate(net for net in SHIELDED if net in spans)}
+        # A gap in the list stands for an empty track
+        fixed = [net for net in SHIELDED if net is None or net in spans]
+        while fixed and fixed[-1] is None:
+            fixed.pop()
+        index = {net: position for position, net in enumerate(fixed) if net}
         ends = []
         for net in sorted(spans, key=lambda net: spans[net][0]):
             if net in index:
@@ -456,7 +460,7 @@ class Core(Drawing):
                 ends.append(high)
                 free = len(ends) - 1
             ends[free] = high
-            index[net] = free + len([name for name in SHIELDED if name in spans])
+            index[net] = free + len(fixed)
         return index
 
     def place_capacitor_columns(self):
