@@ -221,7 +221,9 @@ def flatten(subcircuits, name, mapping=None):
 # One row of device groups, each n-type on a substrate tap strip or p-type in its own n well,
 # ordered by function so that every net stays short. Gates leave the row downwards and sources,
 # drains and resistor ends upwards, each on met1 to a channel of met2 tracks. A net in both
-# channels is joined by met3 across the row. The MIM capacitors sit above the upper channel.
+# channels is joined by met3 across the row. The resistors hang below the row as long segments,
+# because each extra segment adds a head resistance that LVS does not see. The MIM capacitors
+# sit above the upper channel.
 GROUPS = [
     ("n", ["xmb", "xmnd", "xcnl"]), ("p", ["xmpd", "xmpn", "xcpl"]),
     ("n", ["xmd1", "xm1a", "xm2a", "xm2b", "xm1b", "xmd2", "xm5", "xm7"]), ("p", ["xm3", "xm4", "xm6", "xdet"]),
@@ -232,7 +234,12 @@ GROUPS = [
     ("n", ["xa1", "xa2", "xa5", "xab3", "xab4"]), ("p", ["xa3", "xa4", "xab1", "xab2"]),
 ]
 RINGS = [["xtpn", "xsn1"], ["xtpp"]]
+
+# Split the tall devices, so that the row and its vertical wires stay short
 FINGERS = {"xm5": 3, "xm7": 2, "xcpl": 2, "xcnl": 2}
+
+# The T-switch middle nodes couple out's swing into Chold while writing, so they get tracks of
+# their own between the supplies, with hold, and an empty track above midn.
 SHIELDED = ["midp", "vss", "hold", "vdd", "midn", None, "vnl", "vpl", "vm"]
 QUIET = ["vss", "vdd", "vnl", "vpl"]
 SPACE = 0.9
@@ -290,8 +297,6 @@ class Core(Drawing):
             if ring:
                 ring_left = x - 0.6
                 x += 1.0
-            if any(name in ring[1:] for ring in RINGS):
-                pass
             x = self.device(self.devices[name], x) + SPACE
             closing = next((ring for ring in RINGS if ring[-1] == name), None)
             if closing:
