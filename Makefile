@@ -9,7 +9,7 @@ CROSSED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold,ss_rc_low,ff_rc_high,tt_rc_h
 CROSSED_BENCHES := loop_vbl loop_csa noise loop_shaper1 loop_shaper2 blh_mode loop_blh disc_dc disc_tran \
 	loop_pd pd_write pd_alone
 
-.PHONY: all deps gmid logic channel layout check tests crossed clean
+.PHONY: all deps gmid logic channel layout layout-picture check tests crossed clean
 
 all: deps gmid logic channel
 
@@ -35,6 +35,10 @@ layout: build/peakdet_core.gds
 
 build/peakdet_core.gds: layout/peakdet.py spice/peakdet.spice
 	$(PYTHON) layout/peakdet.py
+
+# Picture of the drawn core, committed in doc/
+layout-picture: build/peakdet_core.gds
+	$${PYTHON_EXE:-python3} layout/render.py build/peakdet_core.gds doc/peakdet_core.png
 
 channel: logic
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt
