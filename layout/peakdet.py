@@ -239,12 +239,15 @@ RINGS = [["xtpn", "xsn1"], ["xtpp"]]
 FINGERS = {"xm5": 3, "xm7": 2, "xcpl": 2, "xcnl": 2}
 
 # The T-switch middle nodes couple out's swing into Chold while writing, so they get tracks of
-# their own between the supplies, with hold, and an empty track above midn.
-SHIELDED = ["midp", "vss", "hold", "vdd", "midn", None, "vnl", "vpl", "vm"]
+# their own between the supplies, with hold, and an empty track above midn. vm floats while its
+# switches change over, and vsh carries the input to the shaper's other loads, so each lies
+# between quiet or empty tracks.
+SHIELDED = ["midp", "vss", "hold", "vdd", "midn", None, "vnl", "vpl", "vm", None, "vsh", None]
 QUIET = ["vss", "vdd", "vnl", "vpl"]
-SPACE = 0.9
+SPACE = 1.2
+JOG = 0.4
 GROUP_SPACE = 1.5
-TRACK = 0.6
+TRACK = 0.7
 SEGMENT = 40.0
 RES_TOP = 6.0
 RES_PITCH = 1.0
@@ -291,7 +294,7 @@ class Core(Drawing):
     def row(self, names, x):
         """MOSFETs side by side from x, rings round their groups; returns the group's right edge."""
         self.well_top = 0.0
-        x += 0.6
+        x += 1.2
         for name in names:
             ring = next((ring for ring in RINGS if ring[0] == name), None)
             if ring:
@@ -315,8 +318,12 @@ class Core(Drawing):
         for finger in range(fingers):
             centre = x + length / 2 + 0.29
             points = self.mos(centre, width / 2, kind, width, length, lvt="lvt" in model, gate="bottom")
-            self.up.append((points["s"][0], width, source, 0.23))
-            self.up.append((points["d"][0], width, drain, 0.23))
+
+            # Step the source and drain wires apart before they rise, to cut their coupling
+            for side, net in ((-1, source), (1, drain)):
+                contact = points["s" if side < 0 else "d"][0]
+                self.box("met1", contact - side * 0.115, width - 0.23, contact + side * (JOG + 0.115), width)
+                self.up.append((contact + side * JOG, width, net, 0.23))
             self.down.append((points["g"][0], points["g"][1], gate, 0.23))
             self.top = max(self.top, width)
             self.well_top = max(self.well_top, width)
@@ -452,8 +459,6 @@ class Core(Drawing):
             spans[net] = (min(low, x), max(high, x))
         # A gap in the list stands for an empty track
         fixed = [net for net in SHIELDED if net is None or net in spans]
-        while fixed and fixed[-1] is None:
-            fixed.pop()
         index = {net: position for position, net in enumerate(fixed) if net}
         ends = []
         for net in sorted(spans, key=lambda net: spans[net][0]):
