@@ -4,6 +4,12 @@ set -euo pipefail
 
 packages=(make rsync python3-numpy python3-pytest)
 
+# Install gdstk for the layout script, which Debian does not package
+if ! python3 -c "import gdstk" 2>/dev/null; then
+    echo "install: installing gdstk 1.0.2 from PyPI"
+    python3 -m pip install -q --break-system-packages gdstk==1.0.2
+fi
+
 # Find what is missing
 missing=()
 for package in "${packages[@]}"; do
