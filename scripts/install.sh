@@ -5,9 +5,10 @@ set -euo pipefail
 packages=(make rsync python3-numpy python3-pytest)
 
 # Install gdstk for the layout script, which Debian does not package
-if ! python3 -c "import gdstk" 2>/dev/null; then
+python=${PYTHON:-/usr/bin/python3}
+if ! "$python" -c "import gdstk" 2>/dev/null; then
     echo "install: installing gdstk 1.0.2 from PyPI"
-    python3 -m pip install -q --break-system-packages gdstk==1.0.2
+    "$python" -m pip install -q --break-system-packages gdstk==1.0.2
 fi
 
 # Find what is missing
