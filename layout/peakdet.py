@@ -228,10 +228,10 @@ GROUPS = [
     ("n", ["xmb", "xmnd", "xcnl"]), ("p", ["xmpd", "xmpn", "xcpl"]),
     ("n", ["xmd1", "xm1a", "xm2a", "xm2b", "xm1b", "xmd2", "xm5", "xm7"]), ("p", ["xm3", "xm4", "xm6", "xdet"]),
     ("n", ["xdetn", "xcsn"]), ("p", ["xcsp"]), ("r", ["xrcr", "xrcw"]),
-    ("p", ["xvs", "xvop"]), ("n", ["xvon", "xgcn"]), ("p", ["xgcp", "xgoff", "xmchg", "xmlim"]), ("r", ["xrs"]),
+    ("n", ["xa1", "xa5", "xab3", "xab4", "xa2"]), ("p", ["xvs", "xvop", "xa3", "xa4", "xab1", "xab2"]),
+    ("n", ["xvon", "xgcn"]), ("p", ["xgcp", "xgoff", "xmchg", "xmlim"]), ("r", ["xrs"]),
     ("n", ["xtpn", "xsn1", "xgpn", "xgnn", "xsn2", "xmska", "xmskb", "xsn3", "xmret", "xsn4", "xmbst", "xrdn"]),
     ("p", ["xtpp", "xgpp", "xgnp", "xrdp"]),
-    ("n", ["xa1", "xa2", "xa5", "xab3", "xab4"]), ("p", ["xa3", "xa4", "xab1", "xab2"]),
 ]
 RINGS = [["xtpn", "xsn1"], ["xtpp"]]
 
