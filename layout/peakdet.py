@@ -235,8 +235,10 @@ GROUPS = [
 ]
 RINGS = [["xtpn", "xsn1"], ["xtpp"]]
 
-# Split the tall devices, so that the row and its vertical wires stay short
-FINGERS = {"xm5": 3, "xm7": 2, "xcpl": 2, "xcnl": 2}
+# Split the tall devices, so that the row and its vertical wires stay short. A current source's
+# fingers stay 7 um wide or more, in the model bin of the whole device, because a narrower bin
+# moves its current by several percent. The decoupling devices only need their area.
+FINGERS = {"xm5": 2, "xcpl": 2, "xcnl": 2}
 
 # The T-switch middle nodes couple out's swing into Chold while writing, so they get tracks of
 # their own between the supplies, with hold, and an empty track above midn. vm floats while its
