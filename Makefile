@@ -9,13 +9,13 @@ CROSSED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold,ss_rc_low,ff_rc_high,tt_rc_h
 CROSSED_BENCHES := loop_vbl loop_csa noise loop_shaper1 loop_shaper2 blh_mode loop_blh disc_dc disc_tran \
 	loop_pd pd_write pd_alone
 
-.PHONY: all deps gmid logic channel check tests crossed clean
+.PHONY: all deps gmid logic channel layout layout-picture check tests crossed clean
 
 all: deps gmid logic channel
 
 deps:
 	@bash scripts/install.sh
-	@$(PYTHON) -c "import numpy, pytest"
+	@$(PYTHON) -c "import numpy, pytest, gdstk"
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
@@ -31,13 +31,22 @@ build/cal/cal_cosim.vvp: rtl/cal.sv rtl/cal_cosim.sv
 	mkdir -p build/cal
 	iverilog -g2012 -o $@ rtl/cal_cosim.sv rtl/cal.sv
 
+layout: build/peakdet_core.gds
+
+build/peakdet_core.gds: layout/peakdet.py spice/peakdet.spice
+	$(PYTHON) layout/peakdet.py
+
+# Picture of the drawn core, committed in doc/
+layout-picture: build/peakdet_core.gds
+	$${PYTHON_EXE:-python3} layout/render.py build/peakdet_core.gds doc/peakdet_core.png
+
 channel: logic
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt
 
 tests: deps gmid
 	$(PYTHON) -m pytest -q tests
 
-check: deps gmid logic
+check: deps gmid logic layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		start=$$(date +%s); \
