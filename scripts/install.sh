@@ -2,14 +2,8 @@
 # Install the packages the project needs
 set -euo pipefail
 
-packages=(make rsync python3-numpy python3-pytest)
-
-# Install gdstk for the layout script, which Debian does not package
+packages=(make rsync python3-numpy python3-pytest python3-pip)
 python=${PYTHON:-/usr/bin/python3}
-if ! "$python" -c "import gdstk" 2>/dev/null; then
-    echo "install: installing gdstk 1.0.2 from PyPI"
-    "$python" -m pip install -q --break-system-packages gdstk==1.0.2
-fi
 
 # Find what is missing
 missing=()
@@ -18,18 +12,26 @@ for package in "${packages[@]}"; do
         missing+=("$package")
     fi
 done
-if [ ${#missing[@]} -eq 0 ]; then
-    echo "install: every package is present"
-    exit 0
-fi
 
 # Install them from Debian's archive
-echo "install: installing ${missing[*]}"
-if [ "$(id -u)" -ne 0 ]; then
-    echo "install: run as root, or install ${missing[*]} by hand" >&2
-    exit 1
+if [ ${#missing[@]} -eq 0 ]; then
+    echo "install: every Debian package is present"
+else
+    echo "install: installing ${missing[*]}"
+    if [ "$(id -u)" -ne 0 ]; then
+        echo "install: run as root, or install ${missing[*]} by hand" >&2
+        exit 1
+    fi
+    export DEBIAN_FRONTEND=noninteractive
+    apt-get update -qq
+    apt-get install -y -qq "${missing[@]}" >/dev/null
 fi
-export DEBIAN_FRONTEND=noninteractive
-apt-get update -qq
-apt-get install -y -qq "${missing[@]}" >/dev/null
+
+# Install gdstk for the layout script, which Debian does not package
+if "$python" -c "import gdstk" 2>/dev/null; then
+    echo "install: gdstk is present"
+else
+    echo "install: installing gdstk 1.0.2 from PyPI"
+    "$python" -m pip install -q --break-system-packages gdstk==1.0.2
+fi
 echo "install: done"
