@@ -54,7 +54,9 @@ xm1 fold in vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58
 
 * folding node
 * A poly resistor, not a mirror, sinks the fold current, so no bias noise is multiplied onto the input.
-xrs fold vss vss sky130_fd_pr__res_high_po_1p41 l=35 $ 8.3 kOhm, 30 uA at 0.25 V
+* The node sits low because at ss_cold the charge left on Cf after reset holds vcsa about 140 mV below
+* the input for the whole event window, and the cascode must stay saturated there through a 2 fC step.
+xrs fold vss vss sky130_fd_pr__res_high_po_1p41 l=23.5 $ 5.6 kOhm, 30 uA at 0.17 V
 xm3 drive casgate fold vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8.5 uA, gm/ID 20
 
 * degenerated cascode load
@@ -82,7 +84,7 @@ xs3 refgate settle loadgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 
 * cascode bias
 xm9 casbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit
-xm8 casbias casbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 5, puts the folding node at 0.25 V
+xm8 casbias casbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ puts the folding node at 0.17 V
 xr2 casbias casgate vss sky130_fd_pr__res_high_po_0p35 l=500.59 $ 500 kOhm, res_high_po as xr3
 xc2a vss casgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 pF
 xc2b vss casgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 pF, 6 us, the gate sees only 8 kOhm of degeneration

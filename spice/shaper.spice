@@ -64,12 +64,12 @@ xca3 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40
 xca4 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xr2b mid plus vss sky130_fd_pr__res_high_po_0p35 l=454.95 $ 454.5 kOhm, R2 in all 500 kOhm
 xcb vdd plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=9.77 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.68 pF
-xr3a plus vbl vss sky130_fd_pr__res_high_po_0p35 l=4381.5 $ R3 4.37 MOhm, centres the gain between the capacitor corners
+xr3a plus vbl vss sky130_fd_pr__res_high_po_0p35 l=4478 $ R3 4.47 MOhm, centres the held gain between ss_cold and ff_hot
 
 * reference arm and feedback
 * The reference arm carries signal current, so it returns to vcsa_ref2, a replica of its own.
 xr2c vcsa_ref2 minus vss sky130_fd_pr__res_high_po_0p35 l=500.99 $ R2 500 kOhm
-xr3b minus vsh vss sky130_fd_pr__res_high_po_0p35 l=4381.5 $ R3 4.37 MOhm
+xr3b minus vsh vss sky130_fd_pr__res_high_po_0p35 l=4478 $ R3 4.47 MOhm
 xc3 minus vsh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 0.22 us, ends the wideband gain on the noise of R2 and amp2
 xamp2 plus minus vsh vbp vdd vss shaper_amp2
 
