@@ -15,8 +15,9 @@ ileak 0 in 1p
 rshot shot 0 1meg
 bshot 0 in i = v(shot) * sqrt(2 * 1.602177e-19 * 1e-12 / (4 * 1.380649e-23 * (temper + 273.15) * 1e6))
 
-* charge of 1 fC as a 10 ns pulse
-iq 0 in dc 0 ac 1 pulse(0 100n 2u 1n 1n 9n 1)
+* charge of qin fC as a 10 ns pulse
+.param qin=1
+iq 0 in dc 0 ac 1 pulse(0 {qin*100n} 2u 1n 1n 9n 1)
 
 * front end
 xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd 0 bias
@@ -128,7 +129,9 @@ echo "rsink_noise_uv = $&rsink_uv"
 set noise_rms = "$&vrms"
 
 * 1 fC pulse
-tran 2n 8u
+* The 10 ns step limit keeps the sampled peak within about 0.1% of the true one. The default step
+* reaches 160 ns near the peak and reads it up to 2% low, by an amount that varies from run to run.
+tran 2n 8u 0 10n
 meas tran base find v(vsh) at=1.9u
 meas tran top max v(vsh) from=2u to=8u
 let slope = deriv(v(vsh))
@@ -141,5 +144,39 @@ let mv_fc = peak * 1000
 echo "enc_e = $&enc"
 echo "peaking_us = $&pk_us"
 echo "peak_mv_per_fc = $&mv_fc"
+
+* rerun at 0.05, 0.5 and 2 fC for the linearity
+* Each run's measures live in its own plot, so each peak is kept in a variable before the next run.
+save v(vsh)
+alterparam qin=0.05
+reset
+tran 2n 8u 0 10n
+meas tran base_small find v(vsh) at=1.9u
+meas tran top_small max v(vsh) from=2u to=8u
+let peak_small = top_small - base_small
+set peak_small = "$&peak_small"
+alterparam qin=0.5
+reset
+tran 2n 8u 0 10n
+meas tran base_half find v(vsh) at=1.9u
+meas tran top_half max v(vsh) from=2u to=8u
+let peak_half = top_half - base_half
+set peak_half = "$&peak_half"
+alterparam qin=2
+reset
+tran 2n 8u 0 10n
+meas tran base_two find v(vsh) at=1.9u
+meas tran top_two max v(vsh) from=2u to=8u
+let peak_two = top_two - base_two
+
+* print the 0.5 to 2 fC slope over the small-signal gain
+let small_mv_per_fc = $peak_small * 1000 / 0.05
+let slope_mv_per_fc = (peak_two - $peak_half) * 1000 / 1.5
+let linearity = slope_mv_per_fc / small_mv_per_fc
+let linearity_error_pct = abs(linearity - 1) * 100
+echo "small_mv_per_fc = $&small_mv_per_fc"
+echo "slope_mv_per_fc = $&slope_mv_per_fc"
+echo "linearity = $&linearity"
+echo "linearity_error_pct = $&linearity_error_pct"
 .endc
 .end

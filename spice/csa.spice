@@ -56,7 +56,7 @@ xm1 fold in vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58
 * A poly resistor, not a mirror, sinks the fold current, so no bias noise is multiplied onto the input.
 * The node sits low because at ss_cold the charge left on Cf after reset holds vcsa about 140 mV below
 * the input for the whole event window, and the cascode must stay saturated there through a 2 fC step.
-xrs fold vss vss sky130_fd_pr__res_high_po_1p41 l=23.5 $ 5.6 kOhm, 30 uA at 0.17 V
+xrs fold vss vss sky130_fd_pr__res_high_po_1p41 l=22.5 $ 5.4 kOhm, 30 uA at 0.17 V
 xm3 drive casgate fold vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8.5 uA, gm/ID 20
 
 * degenerated cascode load
