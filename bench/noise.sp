@@ -129,8 +129,6 @@ echo "rsink_noise_uv = $&rsink_uv"
 set noise_rms = "$&vrms"
 
 * 1 fC pulse
-* The 10 ns step limit keeps the sampled peak within about 0.1% of the true one. The default step
-* reaches 160 ns near the peak and reads it up to 2% low, by an amount that varies from run to run.
 tran 2n 8u 0 10n
 meas tran base find v(vsh) at=1.9u
 meas tran top max v(vsh) from=2u to=8u
