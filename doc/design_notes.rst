@@ -172,6 +172,32 @@ Replica drawn low on purpose
    injector carry about four times its current, which sped up the holder's loop.
    Fix: the two replicas are equal.
 
+Gain compressed at ss_cold
+   Symptom: the channel bench read 168.4 mV/fC at ss_cold, against 179.7 mV/fC for the front end's
+   own peak in ``noise``. A copy of peakhold at ss_cold read 172.6 mV/fC at 0.5 fC and 170.9 at
+   2 fC.
+   Cause: the charge that the reset leaves on Cf holds vcsa about 143 mV below the input at
+   ss_cold, because Mf is almost off there. The cascode above the 0.25 V folding node then keeps
+   only 0.115 V at the peak of a 2 fC event, and the amplifier loses open-loop gain. ``noise``
+   starts from the operating point, where vcsa sits at the input's level, so it never showed this.
+   Fix: the folding node sits at 0.17 V (xm8 4 um long, xrs 22.5 um long) and R3 is 2.2% longer to
+   centre the gain. The channel bench reads 178.42 mV/fC at ss_cold and 217.53 mV/fC at ff_hot.
+   ENC rose to 75.8 e (tt) and 84.1 e (ff_hot).
+
+Small-event gain at ff_hot follows the CSA's level
+   Symptom: in ``noise``'s linearity runs at ff_hot, the 0.05 fC gain is 236 mV/fC against 217 at
+   2 fC with xrs 23.5 um long, 240 at 23 um and 214.7 at 22.5 um.
+   Cause: not found. Stage 1's output shows it and the CSA's output does not, so the operating
+   points of Mf and Mz in the pole-zero pair are the first suspects.
+   Fix: the CSA's level at ff_hot is kept where the previous design had it. The cause stays open.
+
+Slope of the gain at tt
+   Symptom: ``noise`` at tt reads 200.6 mV/fC at 0.05 fC and a slope of 195.9 mV/fC from 0.5 to
+   2 fC, a linearity error of 2.4%.
+   Cause: not found. It appears at stage 1's output already (71.3 to 69.7 mV/fC) while the CSA's
+   output moves by 0.3%, and doubling stage 1's output stage changed nothing.
+   Fix: none. ``noise`` prints the linearity figure at every corner, and no row judges it.
+
 Discriminator and baseline holder
 ---------------------------------
 
