@@ -23,6 +23,20 @@ xac2 abvn vss vss vdd vdd above sky130_fd_sc_hd__inv_1
 * The probe cannot be drawn in the core, so the core brings its feedback input out on fb and
 * the loop benches open the loop here or at that port.
 vprobe fb out dc 0 ac 0
+
+* wire loads to the drawn core
+cw_snk snk vss 2f $ wire load estimate, control line into the core
+cw_trk trk vss 2f $ wire load estimate, control line into the core
+cw_boost boost vss 2f $ wire load estimate, control line into the core
+cw_ret ret vss 2f $ wire load estimate, control line into the core
+cw_gsn gsn vss 2f $ wire load estimate, control line into the core
+cw_gsnb gsnb vss 2f $ wire load estimate, control line into the core
+cw_con con vss 2f $ wire load estimate, control line into the core
+cw_conb conb vss 2f $ wire load estimate, control line into the core
+cw_fbon fbon vss 2f $ wire load estimate, control line into the core
+cw_fbonb fbonb vss 2f $ wire load estimate, control line into the core
+cw_rden rden vss 2f $ wire load estimate, control line into the core
+cw_rdenb rdenb vss 2f $ wire load estimate, control line into the core
 .ends peakdet_ctrl
 
 * local bias
