@@ -6,8 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Crossed corners: each block's shortest benches, outside CI
 CROSSED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold,ss_rc_low,ff_rc_high,tt_rc_high,tt_rc_low
-CROSSED_BENCHES := loop_vbl loop_csa noise loop_shaper1 loop_shaper2 blh_mode loop_blh disc_dc disc_tran \
-	loop_pd pd_write pd_alone
+CROSSED_BENCHES := bias_kick loop_vbl loop_csa noise tail loop_shaper1 loop_shaper2 blh_mode loop_blh \
+	disc_dc disc_tran loop_pd pd_write pd_alone
 
 .PHONY: all deps gmid logic channel layout layout-picture check tests crossed clean
 
@@ -57,8 +57,8 @@ check: deps gmid logic layout
 	done
 	$(PYTHON) -m pytest -q tests
 
-crossed: deps gmid logic
-	$(SIGNOFF) sim bench/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 --out build/crossed
+crossed: deps gmid logic layout
+	$(SIGNOFF) sim bench/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 4 --out build/crossed
 	@echo "crossed: table in build/crossed/spec/table.md, figures in build/crossed/spec/values.csv"
 
 clean:
