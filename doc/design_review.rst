@@ -171,9 +171,10 @@ shows the repair.
      - The charging current, and the loop's gain with it, fell to zero at the peak, so a 2 fC
        event was held 5.4 mV high at tt and 8.1 mV at ff_hot, with 38.6 deg of margin
      - high
-     - The loop keeps its gain down to zero net charging current with no current out of Chold
-       after the peak
-     - ``pd_write`` swept to zero current (pd_write_margin); pd_read_offset and pd_hold_drop
+     - A faster write amplifier keeps the error inside the limit. The loop's gain at zero net
+       charging current is not kept: three attempts are recorded in the design notes, and the
+       margin row stays unmet
+     - ``pd_write`` swept down to 3 nA (pd_write_margin); pd_read_offset and pd_hold_drop
        rows; ``peakhold`` and ``pd_alone``
    * - 16
      - Loop benches retyped the cells
@@ -186,21 +187,25 @@ shows the repair.
      - Time constants set by res_xhigh_po were about 12% short at -20 C and 14% long at 85 C
        against the kit's intent
      - medium
-     - Resistors that set a time constant or an absolute current are res_high_po
+     - Resistors that set a time constant or an absolute current are res_high_po. The kit's
+       coefficient cannot be carried in the netlist, because ngspice rejects temper in a
+       subcircuit instance's parameters
      - peaking_time row (0.95 to 1.05 us at tt, printed at every corner)
    * - 18
      - The gain sat near the window's edges
      - 177.6 mV/fC at ss_cold (front end) and 224.8 mV/fC at ff_hot (held)
      - medium
-     - R1, the integrators and R3 recentred the gain between the corners
-     - ``channel`` gain rows; ``capgain`` rows
+     - R1, the integrators and R3 recentred the gain between the corners, and the charge
+       amplifier's folding node was lowered for headroom at ss_cold, where the gain compressed
+     - ``channel`` gain rows; ``capgain`` rows; ``noise`` prints a linearity figure
    * - 19
      - Start-up benches ran in no configuration
      - frontend_startup, bias_kick and frontend_op were quoted by the notes but not run
      - low
-     - frontend_startup is a bench of the channel configuration with rows; the others are
-       deleted or kept as benches with rows
-     - ``frontend_startup`` rows
+     - frontend_startup and bias_kick are benches of the channel configuration with rows, and
+       frontend_op and pd_droop are deleted
+     - ``frontend_startup`` rows (cf_release_lead, baseline_at_release, baseline_shift);
+       bias_kick row
    * - 20
      - Copies made with m shared one mismatch draw
      - Mz's twenty copies and the bias replicas
