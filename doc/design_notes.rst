@@ -585,6 +585,42 @@ Chold dropped before the latch
    reconfiguration.
    Fix: none yet.
 
+Peak detector layout
+--------------------
+
+The analog core of the peak detector (``peakdet_core``: local bias, amplifier, charging path,
+T-switches, read switch, comparators and Chold) is drawn by ``layout/peakdet.py``, which reads each
+device's size from ``spice/peakdet.spice``. The phase control (``peakdet_ctrl``) is not drawn yet and
+is simulated from its schematic with estimated wire loads. The figures below come from ``pd_alone``
+and ``pd_cases`` on the extracted core (capacitance only) with the control leaf from its schematic,
+at tt unless named.
+
+Long tracks loaded the high-impedance nodes
+   Symptom: held errors of 12 to 58 mV (``pd_alone``) with the first floorplan, which placed all
+   n-type devices, then the resistors, then the p-type devices.
+   Cause: tracks that spanned the whole row put 30 to 85 fF, much of it coupling, on gchg, midp,
+   midn and n1.
+   Fix: the devices are grouped by function and the tracks packed, which gave 5.3 to 8.4 mV.
+
+Output swing coupled into the T-switches
+   Symptom: 3.7 to 5.3 mV at tt and 5.6 mV at ss_cold for a 10 mV peak (``pd_alone``).
+   Cause: the amplifier output's swing while writing coupled into the T-switch middle nodes (midp,
+   midn) and the bias lines, found by deleting groups of extracted capacitors and running again.
+   Fix: shielded tracks, source and drain wires stepped apart, and the resistors moved below the
+   row so that the vertical wires are short. The error is at most 3.82 mV at every corner.
+
+Shaper output kicked by the feedback enables
+   Symptom: a kick of 67 mV on vsh at the fall of read (``pd_cases``).
+   Cause: vsh ran about 100 um beside the fbon and fbonb tracks, with 8.6 fF between them.
+   Fix: the comparator sits beside the input switch and vsh runs between empty tracks, which leaves
+   3.7 mV at tt, 3.0 mV at ss_cold and 6.8 mV at ff_hot, against 0.22 mV on the schematic. No row
+   judges this kick yet.
+
+Split tail device changed its current
+   Symptom: 19.7 uA of detector current against 20.65 uA on the schematic (``pd_alone``).
+   Cause: three 5.3 um fingers in place of the 16 um tail device fall into a narrower model bin.
+   Fix: two 8 um fingers, which give 20.55 uA.
+
 Run time
 --------
 

@@ -90,17 +90,21 @@ extracted peak detector.
 ## Using it
 
 You need the tools of this machine image: ngspice 45 with XSPICE and d_cosim, Icarus Verilog with
-its ngspice bridge, Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
-the project's sign-off tool. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off;
+its ngspice bridge, Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's
+sign-off tool. `make` installs the rest (numpy, pytest and gdstk 1.0.2 for the layout script) through
+`scripts/install.sh`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | checks the tools, builds the gm/ID tables and the logic, and runs the channel bench at tt through `signoff sim`, printing its figures |
-| `make check` | runs `signoff run` on every configuration in `signoff/` and the project's own tests |
+| `make` | installs what is missing, builds the gm/ID tables and the logic, and runs the channel bench at tt through `signoff sim`, printing its figures |
+| `make layout` | draws the peak detector's analog core into `build/peakdet_core.gds` |
+| `make check` | runs `signoff run` on every configuration in `signoff/` (`channel.toml`, the whole channel on its schematics with the drawn core extracted, and `peakdet.toml`, the drawn core alone), prints each bench's time, then runs the project's own tests |
+| `make crossed` | runs each block's shortest benches at the three corners of the specification and six crossed ones (`bench/crossed.toml`), outside CI |
+| `make layout-picture` | renders the drawn core to `doc/peakdet_core.png` |
 
 The layout of the repository follows the blocks: `spice/` holds one subcircuit a block and the top
 cell `channel.spice`, `bench/` the ngspice testbenches, `rtl/` the calibration logic, `scripts/`
-the gm/ID tables and the command benches, `tests/` their unit tests and planted faults, `signoff/`
-the configuration with the locked limits and the pending list, and `doc/` the design review and
-design notes.
+the gm/ID tables and the command benches, `tests/` their unit tests and planted faults, `layout/`
+the peak detector's gdstk script, `signoff/` the configurations with the locked limits and the
+pending list, and `doc/` the design review, the design notes and the layout picture.
