@@ -621,6 +621,149 @@ Split tail device changed its current
    Cause: three 5.3 um fingers in place of the 16 um tail device fall into a narrower model bin.
    Fix: two 8 um fingers, which give 20.55 uA.
 
+Crossed corners
+---------------
+
+``make crossed`` ran each block's shortest benches once at the three corners of the specification
+and at six crossings that its ranges allow: ss at 1.62 V and 85 C (ss_hot), ff at 1.98 V and -20 C
+(ff_cold), ss_cold with the resistors and capacitors low (ss_rc_low), ff_hot with them high
+(ff_rc_high), and tt with them high and low (tt_rc_high, tt_rc_low). The run was made on the
+schematics with the drawn core of the peak detector extracted (commit c15d4cc, ``bench/crossed.toml``,
+no mismatch). The gain is the front end's own peak per charge from ``noise``, and pd_alone's error is
+for 10, 100 and 400 mV peaks, driven with the peaking time of the corner of the same temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_cold
+     - ss_rc_low
+     - ff_rc_high
+     - tt_rc_high
+     - tt_rc_low
+   * - ENC (e rms)
+     - 78.3
+     - 72.4
+     - 86.4
+     - 77.5
+     - 77.9
+     - 65.1
+     - 91.1
+     - 81.4
+     - 73.5
+   * - front-end gain (mV/fC)
+     - 196.2
+     - 181.0
+     - 213.9
+     - 202.6
+     - 192.0
+     - 216.6
+     - 180.9
+     - 181.6
+     - 215.7
+   * - peaking time (us)
+     - 0.998
+     - 1.108
+     - 0.893
+     - 0.984
+     - 1.016
+     - 0.761
+     - 1.289
+     - 1.192
+     - 0.822
+   * - shaper tail, 2 fC (mV)
+     - 0.19
+     - 0.32
+     - 0.58
+     - 0.04
+     - 0.68
+     - 0.29
+     - **2.20**
+     - 0.62
+     - 0.15
+   * - worst loop margin (deg)
+     - 65.5
+     - 60.3
+     - 50.9
+     - 63.5
+     - 62.9
+     - 60.5
+     - 62.9
+     - 62.4
+     - 60.2
+   * - BLH fast-mode ratio
+     - 21.4
+     - 21.5
+     - 21.2
+     - 21.2
+     - 21.6
+     - 21.0
+     - 21.6
+     - 21.7
+     - 21.2
+   * - comparator delay (ns)
+     - 73.8
+     - 69.1
+     - 79.7
+     - 79.9
+     - 68.9
+     - 69.1
+     - 79.7
+     - 73.8
+     - 73.8
+   * - PD write margin (deg)
+     - 21.6
+     - 24.1
+     - 20.6
+     - 20.9
+     - 22.9
+     - 16.5
+     - 27.4
+     - 25.1
+     - 17.8
+   * - PD hold drop, 400 mV (mV)
+     - 0.30
+     - **0.91**
+     - 0.30
+     - **1.10**
+     - 0.19
+     - **1.11**
+     - 0.24
+     - 0.27
+     - 0.34
+   * - pd_alone error, worst (mV)
+     - 3.27
+     - 3.15
+     - 3.82
+     - 3.90
+     - 2.76
+     - 2.84
+     - 4.31
+     - 3.38
+     - 3.22
+   * - VBL kick (mV)
+     - 0.10
+     - 0.09
+     - 0.11
+     - 0.09
+     - 0.10
+     - 0.10
+     - 0.10
+     - 0.09
+     - 0.11
+
+Every block works at every crossing. Three rows miss there. The shaper's tail reaches 2.2 mV at
+ff_rc_high, against 0.58 mV at ff_hot: the holder's loop and the pole-zero pair follow the
+transistors while the time constants follow the passives, and that crossing pulls them furthest
+apart. It is listed in ``signoff/pending`` under crossed-shaper-tail. The peak detector's hold drop
+misses at ss_hot and ss_rc_low as it does at ss_cold, and its write-loop margin misses everywhere; both
+rows are listed already. The peaking time leaves 0.95 to 1.05 us at six of the nine corners, as
+the passive corners move it; its row is judged at tt only.
+
 Run time
 --------
 
