@@ -621,6 +621,22 @@ Split tail device changed its current
    Cause: three 5.3 um fingers in place of the 16 um tail device fall into a narrower model bin.
    Fix: two 8 um fingers, which give 20.55 uA.
 
+Whole channel on the extracted core
+   Symptom: in a whole run of the channel configuration with the drawn core extracted (killed
+   before its end, after commit c15d4cc), the channel bench read 195.99 mV/fC at tt but
+   -85.7 mV/fC at ff_hot, where the held value of the 1.5 fC event came out below that of the
+   0.5 fC event, and a threshold error of 0.0079 fC. peakhold read 1.26, 2.72 and 4.51 mV at tt
+   (0.05, 0.5 and 2 fC), 4.90 and 3.07 mV at ss_cold (0.05 and 0.5 fC) and 2.21, 3.24 and 5.79 mV
+   at ff_hot. Each whole-channel run took about 2.5 times as long as on the schematic (peakhold at
+   ss_cold more than 10 minutes).
+   Cause: not established. The first suspect is the charge that the extracted core couples into
+   vsh at its phase changes (6.8 mV at ff_hot at the fall of read in ``pd_cases``, against 0.22 mV
+   on the schematic), which is larger than the event threshold of 4 to 5 mV, so flag can fire on
+   it and the detector can arm without an event.
+   Fix: none yet. The channel configuration simulates the core from its schematic, which carries
+   no wire-load estimates because LVS compares against it, and the extracted rows stay on the
+   pending list.
+
 Crossed corners
 ---------------
 
