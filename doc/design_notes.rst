@@ -783,7 +783,10 @@ the passive corners move it; its row is judged at tt only.
 Run time
 --------
 
-The whole CI run on a clean clone, with 8 cores, took about 37 minutes: 2,082 s for the spec
-check of ``signoff run signoff/channel.toml`` (the 30 mismatch runs of peakhold and the droop run at
-ff_hot are the longest), about a minute for the gm/ID tables and the logic, and 20 s for the
-planted fault. That is over the 30 minutes aimed at, and inside CI's 120-minute limit.
+The whole CI run on a clean clone of commit 1d3238f, with 8 cores, spent 1,983 s in ``signoff run
+signoff/channel.toml``, which ran 165 simulations with 14,483 s of simulation time between them
+(bench by bench, as ``make check`` prints it). peakhold's 39 runs took 7,744 s of that and 1,212 s of
+wall time. The gm/ID tables, the logic and the layout took about a minute more, and
+``signoff/peakdet.toml`` a few minutes. That is over the 30 minutes aimed at, and inside CI's
+120-minute limit. With the drawn core extracted in the channel configuration, every whole-channel
+run took about 2.5 times as long, which would have put the run near 80 minutes.
