@@ -16,6 +16,13 @@ LAYERS = {
 }
 GRID = 0.005
 
+# Via cut, its half size, and the half sizes of the metals below and above it
+VIAS = {
+    1: ("via", 0.075, "met1", (0.16, 0.13), "met2", (0.16, 0.13)),
+    2: ("via2", 0.1, "met2", (0.185, 0.185), "met3", (0.165, 0.165)),
+    3: ("via3", 0.1, "met3", (0.19, 0.19), "met4", (0.165, 0.165)),
+}
+
 
 def snap(value):
     """A coordinate on the manufacturing grid."""
@@ -56,26 +63,22 @@ class Drawing:
         self.cuts("mcon", x0, y0, x1, y1, 0.17, 0.36, 0.0)
         self.box("met1", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
 
-    def via1(self, x, y):
-        """A via between met1 and met2 centred on (x, y)."""
+    def via(self, level, x, y):
+        """A via between met<level> and the metal above, centred on (x, y)."""
+        cut, half, lower, lower_half, upper, upper_half = VIAS[level]
         x, y = round(x, 2), round(y, 2)
-        self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        self.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-        self.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        self.box(cut, x - half, y - half, x + half, y + half)
+        self.box(lower, x - lower_half[0], y - lower_half[1], x + lower_half[0], y + lower_half[1])
+        self.box(upper, x - upper_half[0], y - upper_half[1], x + upper_half[0], y + upper_half[1])
+
+    def via1(self, x, y):
+        self.via(1, x, y)
 
     def via2(self, x, y):
-        """A via between met2 and met3 centred on (x, y)."""
-        x, y = round(x, 2), round(y, 2)
-        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-        self.box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+        self.via(2, x, y)
 
     def via3(self, x, y):
-        """A via between met3 and met4 centred on (x, y)."""
-        x, y = round(x, 2), round(y, 2)
-        self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box("met3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-        self.box("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+        self.via(3, x, y)
 
     # Devices
     def mos(self, x, y, kind, w, l, lvt=False, gate="top"):
