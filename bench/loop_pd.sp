@@ -33,15 +33,13 @@ rsrc src vsh 2k
 
 * held level set through a very large resistor so that the operating point exists
 vheld heldsrc 0 1.05
-rheld heldsrc hold 1e9
-xch hold vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+rheld heldsrc xpd.hold 1e9
 
 * loop opened at the core's feedback input
 * The probe sits between the low-impedance buffer output and the gates and switches on vm, so
 * voltage injection alone gives the loop gain.
 vprobe fbin out dc 0 ac 0
-xbias vbn vnl vpl vdd vss pdbias
-xcore vsh hold pdo out fbin out cy abvn trk trk boost 0 gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss pdcore
+xpd vsh pdo out fbin cy abvn trk trk boost 0 gsn gsnb con conb gvs fbon fbonb rden rdenb vbn vnl vpl vdd vss peakdet_core
 cpdo pdo 0 1p
 
 .control

@@ -46,7 +46,7 @@ vld j drv 0
 iinj 0 j dc 0 ac 0
 xbias vbn vnl vpl vdd vss pdbias
 xcore vsh hold pdo out out drv cy abvn trk trk boost 0 gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss pdcore
-xch hold vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xhold hold vss pdhold
 cpdo pdo 0 1p
 
 

@@ -4,8 +4,13 @@
 .subckt peakdet_core vsh pdo out fb cy abvn snk trk boost ret gsn gsnb con conb gvs fbon fbonb rden rdenb vbn vnl vpl vdd vss
 xbias vbn vnl vpl vdd vss pdbias
 xcore vsh hold pdo out fb out cy abvn snk trk boost ret gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss pdcore
-xch hold vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF
+xhold hold vss pdhold
 .ends peakdet_core
+
+* hold capacitor
+.subckt pdhold hold vss
+xch hold vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF, at least 1.03 pF at the low cap corner
+.ends pdhold
 
 * phase control, not drawn
 .subckt peakdet_ctrl flag cal_done read rst out fb cy abvn snk trk boost ret gsn gsnb con conb gvs fbon fbonb rden rdenb vnl vpl vdd vss
