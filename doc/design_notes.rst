@@ -2,9 +2,11 @@ Design notes
 ============
 
 These notes keep each design failure met while the channel was built, with its symptom, its cause
-and the fix. Every figure comes from a schematic simulation with estimated wire loads, since no
-block is drawn yet. Each names its bench and corner; a bench without a configuration named ran
-through ``signoff sim`` with the cells of ``spice/``.
+and the fix. Each names its bench and corner. A bench without a configuration named ran through
+``signoff sim`` on ``signoff/channel.toml`` with the cells of ``spice/`` at the commit being worked
+on: the first cut up to commit bcfdc78, and the second round on the branches merged between commits
+12bff69 and 1d3238f. Figures come from the schematics with estimated wire loads, except those in
+the section on the peak detector's layout and where a note says extracted.
 
 Logic and cosimulation
 ----------------------
@@ -424,6 +426,13 @@ Idle read measured against the wrong level
    Cause: pdo had never been driven, and the read switch's off-state leakage had charged its 1 pF
    load to about 155 mV over the reset. The bench compared pdo with 0 V.
    Fix: the bench compares pdo during the read with its level just before the read (0.003 mV at tt).
+
+Bench stop times from parameters
+   Symptom: the first versions of ``overload`` and ``pileup`` stopped with "TSTOP is invalid"
+   (tt).
+   Cause: a ``tran`` command in the control section does not evaluate a brace expression of
+   parameters.
+   Fix: the decks pass their times to the control section with ``.csparam``.
 
 Wire loads slowed the comparator
    Symptom: the comparator delay at 5 mV overdrive rose from 69.7 ns to 79.7 ns at ff_hot

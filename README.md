@@ -45,7 +45,7 @@ from the release of the short to cal_done, a window of about 102 us for a 120 us
 14.4 us for a pulse W us wide), because a photon in that window moves the baseline that the search
 trims against. If rst rises again within about 50 us of its previous fall, the short does not act
 again and the whole pulse must be free of charge. These figures come from the start-up bench
-(`frontend_startup`) on the schematic at tt, ss_cold and ff_hot.
+(`frontend_startup`) in the whole run of commit 1d3238f, on the schematic at tt, ss_cold and ff_hot.
 
 Raise read after flag. pdo is connected only once the peak is held, so a read raised with flag waits
 for the peak. In the first cut of the peak detector pdo was within 1 mV of its final value 2.7 us
