@@ -77,6 +77,12 @@ meas tran held_a find v(pdo) at=18.9u
 let case_a_error_mv = abs(held_a - peak_a_v)*1000
 echo "case_a_error_mv = $&case_a_error_mv"
 
+* Chold after its return from the read of case a, against the input
+meas tran hold_returned find v(xpd.hold) at=19.8u
+meas tran input_returned find v(vsh) at=19.8u
+let return_above_mv = (hold_returned - input_returned)*1000
+echo "return_above_mv = $&return_above_mv"
+
 * case b: an early read waits for the latch, then pdo settles to the peak
 meas tran peak_b_v max v(src) from=21u to=25u
 let tend = flag_b + 3.9u

@@ -145,8 +145,8 @@ xdetn cy vnl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 * output, so vm meets vsh at nearly its own level and gives up little charge. Chold stays
 * above the input, so tracking resumes with the charging PMOS off and no burst. The pair is
 * always on and never switched, so its gate on vsh draws only a smooth current.
-xa1 ad1 hold atail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 20, small gate on Chold
-xa2 ca vsh atail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice xa1, so the trip sits about 25 mV above vsh
+xa1 ad1 hold atail vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ gm/ID 22, small gate on Chold
+xa2 ca vsh atail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times xa1, so the trip sits about 50 mV above vsh and the return ends above it after the comparator's delay
 xa5 atail vnl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a bias unit
 xa3 ad1 ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 12, small so the trip is quick
 xa4 ca ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 12
@@ -154,7 +154,7 @@ xa4 ca ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * Buffer ca with a current-limited inverter, because ca can rest near mid-supply while a small
 * peak is held, and a plain inverter would then draw a microampere.
 xab1 abp ca vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
-xab2 abvn vpl abp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.06 of a bias unit
+xab2 abvn vpl abp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.4 of a bias unit, drives abvn's wire fast, while xab3 alone limits the standing current
 xab3 abvn vnl abn vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.06 of a bias unit
 xab4 abn ca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, logic
 
