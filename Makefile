@@ -40,7 +40,7 @@ build/peakdet_core.gds: layout/peakdet.py spice/peakdet.spice
 layout-picture: build/peakdet_core.gds
 	$${PYTHON_EXE:-python3} layout/render.py build/peakdet_core.gds doc/peakdet_core.png
 
-channel: logic
+channel: logic layout
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt
 
 tests: deps gmid

@@ -54,7 +54,10 @@ foreach level 0.85 1.05 1.31
   let tph = 180/pi*cph(tl)
   meas ac ugf when tmag=0 fall=1
   meas ac phu find tph at=ugf
-  let pm = 180 + phu
+
+  * take the phase into -180 to 180 deg, since the unwrapped phase can start a turn away
+  let phw = phu - 360*floor((phu + 180)/360)
+  let pm = 180 + phw
   let dcg = tmag[0]
   echo "read buffer at $level V: dc gain $&dcg dB, crossover $&ugf Hz, phase margin $&pm deg"
   if pm < pm_min

@@ -634,17 +634,22 @@ Whole channel on the extracted core
    Symptom: in a whole run of the channel configuration with the drawn core extracted (killed
    before its end, after commit c15d4cc), the channel bench read 195.99 mV/fC at tt but
    -85.7 mV/fC at ff_hot, where the held value of the 1.5 fC event came out below that of the
-   0.5 fC event, and a threshold error of 0.0079 fC. peakhold read 1.26, 2.72 and 4.51 mV at tt
-   (0.05, 0.5 and 2 fC), 4.90 and 3.07 mV at ss_cold (0.05 and 0.5 fC) and 2.21, 3.24 and 5.79 mV
-   at ff_hot. Each whole-channel run took about 2.5 times as long as on the schematic (peakhold at
-   ss_cold more than 10 minutes).
-   Cause: not established. The first suspect is the charge that the extracted core couples into
-   vsh at its phase changes (6.8 mV at ff_hot at the fall of read in ``pd_cases``, against 0.22 mV
-   on the schematic), which is larger than the event threshold of 4 to 5 mV, so flag can fire on
-   it and the detector can arm without an event.
-   Fix: none yet. The channel configuration simulates the core from its schematic, which carries
-   no wire-load estimates because LVS compares against it, and the extracted rows stay on the
-   pending list.
+   0.5 fC event. peakhold read up to 5.79 mV at ff_hot for 2 fC.
+   Cause: after the first read the return sink brought Chold down to 66 mV below vsh instead of
+   just above it (scratch copy of the channel bench with the detector's nodes saved, ff_hot,
+   extracted core, commit b4cb7b4). The comparator that stops the return drives abvn through an
+   inverter limited to 60 nA, and the drawn abvn wire adds about 8 fF, so the stop came about
+   200 ns late at 0.4 V/us. When tracking resumed the write loop charged Chold back up by 66 mV,
+   the burst kicked vsh by 8 mV, flag fired on it, and the detector held the baseline as an event
+   and refused the 1.5 fC event that followed. The schematic lands 7 mV below vsh for the same
+   reason on a smaller scale.
+   Fix: the pull-up of abvn's inverter is 0.4 of a bias unit (the pull-down alone still limits
+   the standing current), and the comparator's Chold side is a quarter of its vsh side, so it
+   trips about 50 mV above vsh and Chold stops above the input after the delay. Chold now stops
+   7.4, 10.1 and 9.0 mV above vsh at tt, ss_cold and ff_hot on the extracted core and 38.6, 41.7
+   and 37.3 mV on the schematic (``pd_cases``, row pd_return_level), and the channel bench at
+   ff_hot on the extracted core reads 217.1 mV/fC (216.2 on the schematic, scratch copy of the
+   channel bench to 205 us, commit 1a2c30b).
 
 Crossed corners
 ---------------

@@ -82,7 +82,7 @@ xm7 out vnl vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps
 * The write loop integrates on Chold, so the write phase keeps only a small capacitor with a
 * large series resistor, which puts the loop's zero in the forward path and keeps the amplifier
 * fast. The read-phase capacitor and its nulling resistor join once the peak is held.
-xccw nccw out sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 80 fF, small so out swings fast as the charging current falls at the peak
+xccw nccw out sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 60 fF, small so out swings fast as the charging current falls at the peak, with the drawn wiring on out
 xrcw n1 nccw vss sky130_fd_pr__res_high_po_0p35 l=630 $ 700 k, write-loop zero
 xccr nccr out sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF
 xrcr n1 nrcr vss sky130_fd_pr__res_high_po_0p35 l=30 $ about 33 k, low enough that the buffer holds its margin with pdo disconnected
