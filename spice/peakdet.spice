@@ -133,12 +133,15 @@ xrdn out rden pdo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 xrdp out rdenb pdo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch half, lvt for the 0.8 to 1.4 V signal range
 
 * peak detection on the first-stage output
-* The detector is a scaled copy of the output PMOS with about five times its share of
-* current as load, so it fires only once the first stage has moved about 0.1 V, a few mV at
-* the input. It shares the amplifier's own offset, so the trip point is set relative to the
-* level that the write loop holds.
+* The detector is a scaled copy of the output PMOS with two to three times its share of
+* current as load, so it fires once the first stage has moved about 0.15 to 0.2 V, a few mV
+* at the input. It shares the amplifier's own offset, so the trip point is set relative to
+* the level that the write loop holds.
+* A later trip lets n1 fall until the pair device on Chold enters triode, and its growing
+* gate charge then pulls Chold down before the latch sets (1.1 mV at ss_cold with a full
+* bias unit as load).
 xdet cy n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.25 uA at balance
-xdetn cy vnl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit
+xdetn cy vnl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a bias unit, a copy of the local diode
 
 * Chold against the input, for the return to tracking
 * After a read Chold is brought down to just above the input while vm still follows the own
