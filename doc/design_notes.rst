@@ -651,6 +651,34 @@ Whole channel on the extracted core
    ff_hot on the extracted core reads 217.1 mV/fC (216.2 on the schematic, scratch copy of the
    channel bench to 205 us, commit 1a2c30b).
 
+Held peak high on the extracted core
+   Symptom: ``peakhold`` read 5.84 mV at ff_hot for 2 fC on the extracted core, against 3.82 mV on
+   the schematic (commit 1a2c30b).
+   Cause: the write loop has two integrators (Chold and the amplifier's Miller capacitor), so near a
+   peak it runs ahead of its input by the input's curvature over the loop's acceleration constant.
+   Chold rose 1.8 mV (schematic) and 3.5 mV (extracted) above the peak before the charging PMOS
+   turned off. A replay of the channel's vsh at ff_hot into the core alone (a scratch deck)
+   reproduced it (3.49 and 5.49 mV), and deleting groups of extracted capacitors in it showed where
+   the drawn wiring slows the loop: out 1.0 mV, midp 0.65 mV, hold 0.43 mV and n1 0.30 mV.
+   Attempt 1: the write Miller capacitor at 60 fF instead of 80 fF, which raises the loop's zero
+   and crossover. ``peakhold`` at 2 fC then read 5.04 mV at ff_hot and 4.04 mV at tt (extracted),
+   and the write-loop margin at 3 nA fell from 20.6 to 19.1 deg. Kept.
+   Attempt 2: 180 kOhm of degeneration instead of 270 kOhm, so the PMOS gate swings less to turn
+   off. The replay read 1.77 mV, but only because the loop rang at about 40 MHz with 7 mV on Chold
+   during the rise. Not kept.
+   Fix: an RC of about 55 ns (183 kOhm and 0.3 pF) before the amplifier's input. Near the peak the
+   filtered input falls short of the peak by tau squared times the same curvature, so the two
+   errors cancel at every amplitude. The filtered node also keeps the core's switching charge off
+   the shaper output. The replay reads 2.16 mV (extracted) and 0.36 mV (schematic), ``pd_alone``
+   on the extracted core reads at most 2.71 mV (ff_hot, 400 mV), and the largest kick on vsh in
+   ``pd_cases`` is 0.52 mV (ss_cold), against 6.9 mV before (ff_hot).
+
+Read-loop phase a turn away on the extracted core
+   Symptom: ``loop_pd`` printed a margin of 407.6 deg at ff_hot on the extracted core.
+   Cause: the unwrapped phase started a turn away at 1 kHz.
+   Fix: the bench takes the phase at the crossover into -180 to 180 deg. The margin is 47.6 deg at
+   ff_hot on the extracted core (50.9 deg on the schematic).
+
 Crossed corners
 ---------------
 
