@@ -17,9 +17,9 @@ vrst rst_source 0 0
 rrst rst_source rst 50
 
 * front end
-xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd 0 bias
+xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf vdd 0 bias
 xcsa in vcsa vgf vbn vbp rst vdd 0 csa
-xshaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd 0 shaper
+xshaper vcsa vcsa_ref vcsa_ref2 vgf blh vsh vbl vbn vbp vdd 0 shaper
 
 * inject at the stage 1 amplifier output inside the shaper cell, with R1, C1 and the stage 2
 * ladder beyond its probe

@@ -18,10 +18,10 @@ vrst rst_source 0 0
 rrst rst_source rst 50
 
 * front end and baseline holder as the loads on VBL
-xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd 0 bias
+xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf vdd 0 bias
 xcsa in vcsa vgf vbn vbp rst vdd 0 csa
-xshaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd 0 shaper
-xblh vsh vbl rst blh vbn vbp vdd 0 blh
+xshaper vcsa vcsa_ref vcsa_ref2 vgf blh vsh vbl vbn vbp vdd 0 shaper
+xblh vsh vbl blref rst blh vbn vbp vdd 0 blh
 
 * inject at the buffer output inside the bias cell, with VBL and its loads beyond its probe
 iprobe 0 xbias.xbuffer.drive dc 0 ac 0

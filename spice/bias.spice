@@ -1,5 +1,5 @@
 * Front-end bias
-.subckt bias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd vss
+.subckt bias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf vdd vss
 
 * reference unit
 * The baseline reference, its buffer and the replicas run on private copies of the biases (nbias and
@@ -79,37 +79,38 @@ xcref2 vdd vcsa_ref2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8
 xmp3 pico pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 43 nA, gm/ID 8
 xmn3 pico pico vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ deep weak inversion, gm/ID 26, so xmn4 and xmn5 scale by W/L
 
-* reset gate biases
-* Each replica is seven copies of Mf fed with seven times the current that gives Mf 2 GOhm at zero drain
-* voltage. The gate capacitors return to vcsa_ref, so the supply ramp leaves Mf and Mz nearly off and
-* the replicas pull the gates down over a few milliseconds. A weak Mz keeps the baseline within 2 mV
-* from the end of the reset, while the reset switch in the charge amplifier clears Cf.
-* The gate-to-well capacitance of Mz couples the output swing into vgz twenty times more strongly than
-* into vgf, so Mz conducts more than Mf during a large pulse and leaves a positive tail. The baseline
-* holder leaves a negative one of 0.3 to 1 mV after 2 fC, largest at ss_cold, while the coupled tail is
-* largest at ff_hot. xcvgz balances the two between those corners.
+* reset gate bias
+* Mf and the twenty Mz copies share one gate line, set by fourteen copies of Mf fed with fourteen times
+* the current that gives Mf 2 GOhm at zero drain voltage. The gate capacitor returns to vcsa_ref, so the
+* supply ramp leaves Mf and Mz nearly off and the replicas pull the gate down over a few milliseconds. A
+* weak Mz keeps the baseline within 2 mV from the end of the reset, while the reset switch in the charge
+* amplifier clears Cf.
+* The gate-to-well capacitance of Mz couples the output swing into the line. With a line of its own, Mz
+* took that kick alone, conducted up to three times its share for tens of microseconds after a 20 fC
+* event and left a 9 mV tail at ff_hot. On one line Mf takes the same kick, so the pair stays balanced.
 xmn4 vgf pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 pA
-xmrf0 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf replica, gm/ID 23, seven separate copies
-xmrf1 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrf2 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrf3 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrf4 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrf5 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrf6 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcvgf vgf vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
-xmn5 vgz pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 pA
-xmrz0 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf replica, gm/ID 23, seven separate copies
-xmrz1 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrz2 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrz3 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrz4 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrz5 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrz6 vgz vgz vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcvgz vgz vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, sets the large-pulse tail
+xmn5 vgf pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 pA
+xmr0 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf replica, gm/ID 23, fourteen separate copies
+xmr1 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr2 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr3 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr4 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr5 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr6 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr7 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr8 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr9 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr10 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr11 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr12 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr13 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcvg vgf vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 pF, keeps the kick of a 20 fC event near 30 mV
 
 * baseline reference
 * VBL is one NMOS gate-source voltage at a low gm/ID, so it stays 0.2 V above the vbn unit's gate
 * voltage at every corner, and every NMOS pair that sees VBL - 0.05 V keeps its tail in saturation.
+* The unbuffered level also leaves the cell as blref for loads that draw no current. The buffer moves
+* VBL by 0.25 to 0.7 kOhm times the threshold current that returns through Rth.
 xmp6 blref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit
 xmn6 blref blref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 6
 xcbl vss blref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.7 pF

@@ -10,10 +10,10 @@
 .subckt channel in iref ithr clk rst read pdo flag trim4 trim3 trim2 trim1 trim0 cal_done vdd vss
 
 * analog blocks
-xbias iref vbn vbp vbl vcsa_ref vcsa_ref2 vgf vgz vdd vss bias
+xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf vdd vss bias
 xcsa in vcsa vgf vbn vbp rst vdd vss csa
-xshaper vcsa vcsa_ref vcsa_ref2 vgz blh vsh vbl vbn vbp vdd vss shaper
-xblh vsh vbl rst blh vbn vbp vdd vss blh
+xshaper vcsa vcsa_ref vcsa_ref2 vgf blh vsh vbl vbn vbp vdd vss shaper
+xblh vsh vbl blref rst blh vbn vbp vdd vss blh
 xdisc vsh vbl ithr trim4 trim3 trim2 trim1 trim0 cal_done flag vbn vbp vdd vss disc
 xpd vsh pdo pd_out pd_fb pd_cy pd_abvn pd_snk pd_trk pd_boost pd_ret pd_gsn pd_gsnb pd_con pd_conb pd_gvs pd_fbon pd_fbonb pd_rden pd_rdenb vbn pd_vnl pd_vpl vdd vss peakdet_core
 xpdc flag cal_done read rst pd_out pd_fb pd_cy pd_abvn pd_snk pd_trk pd_boost pd_ret pd_gsn pd_gsnb pd_con pd_conb pd_gvs pd_fbon pd_fbonb pd_rden pd_rdenb pd_vnl pd_vpl vdd vss peakdet_ctrl
