@@ -187,8 +187,8 @@ xis1 isrc1 pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 
 xis2 blh pmir isrc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 xis3 blh pmir isrc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the device above
 * Each side is six lvt devices in series, because the kit bins lvt no longer than 8 um.
-* The dump side sits on blref, the unbuffered VBL level. On VBL itself the pair took about 0.15 uA/V
-* of every VBL move, and the 2 uA to 40 nA threshold step after calibration lifted the baseline by
+* The dump side sits on blref, the unbuffered VBL level. On VBL itself the pair passed every VBL move
+* to the summing node, and the 2 uA to 40 nA threshold step after calibration lifted the baseline by
 * 2.2 mV at ss_cold while the integrator was cut off.
 xninj1 blh hold inj1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ moderate inversion for a wide linear range and about 30 nS at balance
 xninj2 inj1 hold inj2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the device above
