@@ -232,9 +232,9 @@ GROUPS = [
     ("n", ["xmd1", "xm1a", "xm2a", "xm2b", "xm1b", "xmd2", "xm5", "xm7"]), ("p", ["xm3", "xm4", "xm6", "xdet"]),
     ("n", ["xdetn", "xcsn"]), ("p", ["xcsp"]), ("r", ["xrcr", "xrcw"]),
     ("n", ["xa1", "xa5", "xab3", "xab4", "xa2"]), ("p", ["xvs", "xvop", "xa3", "xa4", "xab1", "xab2"]),
-    ("n", ["xvon", "xgcn"]), ("p", ["xgcp", "xgoff", "xmchg", "xmlim"]), ("r", ["xrs"]),
+    ("n", ["xvon", "xgcn"]), ("r", ["xrs"]), ("p", ["xgcp", "xgoff", "xmlim", "xmchg", "xgpp", "xgnp", "xtpp"]),
     ("n", ["xtpn", "xsn1", "xgpn", "xgnn", "xsn2", "xmska", "xmskb", "xsn3", "xmret", "xsn4", "xmbst", "xrdn"]),
-    ("p", ["xtpp", "xgpp", "xgnp", "xrdp"]),
+    ("p", ["xrdp"]),
 ]
 RINGS = [["xtpn", "xsn1"], ["xtpp"]]
 
