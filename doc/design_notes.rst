@@ -571,7 +571,9 @@ Write-loop margin towards zero charging current
    Attempt 3: three times the amplifier current. The write-loop margin fell to between -56 and
    31 deg at 0.6 to 1 uA at tt and ss_cold, and the read margin to 17 deg at ss_cold, because the
    loop then crosses over beyond the output and gate poles. Not kept.
-   Fix: none. The row stays unmet with 20.1 deg at 3 nA, ff_hot.
+   Fix: none. The row stays unmet, with 20.1 deg at 3 nA at ff_hot on the schematic. On the
+   extracted core, with the 60 fF write capacitor and the shorter midp that the held peak needed
+   (below), it reads 18.1 deg at ff_hot, 18.3 deg at tt and 20.5 deg at ss_cold (commit 32da3b2).
 
 Read offset against the write phase
    Symptom: 0.63 mV between pdo and the level that the write loop held (``pd_write``, ff_hot).
@@ -672,6 +674,20 @@ Held peak high on the extracted core
    the shaper output. The replay reads 2.16 mV (extracted) and 0.36 mV (schematic), ``pd_alone``
    on the extracted core reads at most 2.71 mV (ff_hot, 400 mV), and the largest kick on vsh in
    ``pd_cases`` is 0.52 mV (ss_cold), against 6.9 mV before (ff_hot).
+
+Small peaks held high at ss_cold on the extracted core
+   Symptom: ``peakhold`` read 4.18 mV at ss_cold for 0.05 fC on the extracted core (commit b709517),
+   against 0.60 mV on the schematic, and ``pd_alone`` 2.55 mV for a 10 mV peak.
+   Cause: Chold kept rising for about 0.5 us after the peak, slowly, while the charging current was
+   near zero. Deleting groups of extracted capacitors in a scratch copy of ``pd_alone`` (ss_cold,
+   10 mV) lowered the error by 1.86 mV for midp, 1.56 mV for out and 0.60 mV for midn. midp, the
+   charging PMOS's drain, ran past the degeneration resistor and twelve n-type devices to the
+   T-switch PMOS at the end of the row, and its 18 fF behind the T-switch's resistance near zero
+   current adds a pole close to the write loop's crossover.
+   Fix: the charging PMOS, its guards and the T-switch PMOS share one well beside the T-switch NMOS,
+   which halves midp to 9.2 fF. ``pd_alone`` on the extracted core then reads 1.29 mV at ss_cold
+   for 10 mV and at most 2.50 mV (ff_hot, 400 mV), and the write loop's margin at 3 nA falls to
+   18.1 deg at ff_hot.
 
 Read-loop phase a turn away on the extracted core
    Symptom: ``loop_pd`` printed a margin of 407.6 deg at ff_hot on the extracted core.
