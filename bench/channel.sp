@@ -1,7 +1,7 @@
 locus-peak channel bench
 .include $ROOT/spice/channel.spice
 
-.param t_release=125u clock_cycles=200
+.param t_release=125u clock_cycles=170
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
 .param ithr_leak=85n ithr_event={50n+ithr_leak} ithr_cal={2u+ithr_leak}
@@ -27,6 +27,10 @@ vread read_source 0 pwl(0 0 150u 0 150.001u {vdd} 152u {vdd} 152.001u 0 166u 0 1
 
 .control
 set num_threads=1
+* restore ngspice's default truncation tolerance
+* ngspice cuts trtol from 7 to 1 whenever XSPICE devices are present, here the logic's cosimulation
+* and bridges, which makes a whole-channel run step about twice as finely as a block bench.
+set xtrtol=7
 save v(rst) v(cal_done) v(pdo) v(flag) v(x1.vsh) v(x1.vbl) v(x1.xdisc.thr) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 20n 560u 0 500n uic
 

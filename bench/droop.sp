@@ -1,7 +1,7 @@
 locus-peak hold droop
 .include $ROOT/spice/channel.spice
 
-.param t_release=125u clock_cycles=200
+.param t_release=125u clock_cycles=170
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
 .param ithr_leak=85n ithr_event={50n+ithr_leak} ithr_cal={2u+ithr_leak}
@@ -17,6 +17,10 @@ iq2 0 in pwl(0 0 174u 0 174.001u 200n 174.01u 200n 174.011u 0)
 vread read_source 0 pwl(0 0 168u 0 168.001u {vdd} 170u {vdd} 170.001u 0)
 
 .control
+* restore ngspice's default truncation tolerance
+* ngspice cuts trtol from 7 to 1 whenever XSPICE devices are present, here the logic's cosimulation
+* and bridges, which makes a whole-channel run step about twice as finely as a block bench.
+set xtrtol=7
 save v(x1.xpd.hold) v(x1.vsh) v(vdd)
 tran 20n 198u 0 500n uic
 meas tran shaper_small max v(x1.vsh) from=144u to=150u

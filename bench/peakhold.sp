@@ -2,7 +2,7 @@ locus-peak held peak against the shaper peak
 .include $ROOT/spice/channel.spice
 
 .param qin=0.5
-.param t_release=125u clock_cycles=200
+.param t_release=125u clock_cycles=170
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
 .param ithr_leak=85n ithr_event={40n+ithr_leak} ithr_cal={2u+ithr_leak}
@@ -17,13 +17,17 @@ iq 0 in pwl(0 0 144u 0 144.001u {qin*100n} 144.01u {qin*100n} 144.011u 0)
 vread read_source 0 pwl(0 0 150u 0 150.001u {vdd} 152u {vdd})
 
 * time grid around the peak
-* A breakpoint every 10 ns from 144.5 us to 148.5 us keeps the shaper's peak within 0.1 mV of its
-* true value. With only the 500 ns largest step the points near the peak can be 100 ns apart, which
-* reads a 400 mV peak up to about 4 mV low.
-vgrid grid 0 pulse(0 1 144.5u 9n 9n 1n 20n 200)
+* A breakpoint every 20 ns from 0.5 us to 1.7 us after the charge, which spans the peaking time at
+* every corner, keeps the steps near the shaper's peak below about 8 ns. With only the 500 ns largest
+* step the points near the peak can be 100 ns apart, which reads a 400 mV peak up to about 4 mV low.
+vgrid grid 0 pulse(0 1 144.5u 20n 20n 20n 80n 15)
 rgrid grid 0 1meg
 
 .control
+* restore ngspice's default truncation tolerance
+* ngspice cuts trtol from 7 to 1 whenever XSPICE devices are present, here the logic's cosimulation
+* and bridges, which makes a whole-channel run step about twice as finely as a block bench.
+set xtrtol=7
 save v(pdo) v(x1.vsh) v(cal_done) v(vdd)
 tran 20n 152u 0 500n uic
 meas tran shaper_peak max v(x1.vsh) from=144u to=150u

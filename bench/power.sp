@@ -13,8 +13,12 @@ ithr 0 ithr pwl(0 {ithr_cal} 141u {ithr_cal} 142u {ithr_event})
 vread read_source 0 0
 
 .control
+* restore ngspice's default truncation tolerance
+* ngspice cuts trtol from 7 to 1 whenever XSPICE devices are present, here the logic's cosimulation
+* and bridges, which makes a whole-channel run step about twice as finely as a block bench.
+set xtrtol=7
 save v(cal_done) i(vsupply) v(vdd)
-tran 20n 156u 0 500n uic
+tran 20n 153u 0 500n uic
 meas tran supply find v(vdd) at=50u
 let half = supply / 2
 meas tran t_done when v(cal_done)=$&half rise=1

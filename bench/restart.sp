@@ -34,6 +34,10 @@ vread read_source 0 0
 .csparam t_stop={t_last+17u}
 
 .control
+* restore ngspice's default truncation tolerance
+* ngspice cuts trtol from 7 to 1 whenever XSPICE devices are present, here the logic's cosimulation
+* and bridges, which makes a whole-channel run step about twice as finely as a block bench.
+set xtrtol=7
 save v(rst) v(cal_done) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 20n $&t_stop 0 500n uic
 meas tran supply find v(vdd) at=50u
