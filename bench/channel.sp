@@ -27,10 +27,8 @@ vread read_source 0 pwl(0 0 150u 0 150.001u {vdd} 152u {vdd} 152.001u 0 166u 0 1
 
 .control
 set num_threads=1
-* restore ngspice's default truncation tolerance
-* ngspice cuts trtol from 7 to 1 whenever XSPICE devices are present, here the logic's cosimulation
-* and bridges, which makes a whole-channel run step about twice as finely as a block bench.
-set xtrtol=7
+* The held values are read with no time grid around the peaks, so this bench keeps the trtol of 1
+* that ngspice sets for XSPICE devices. At the default of 7 the gain moved by 0.9 mV/fC at ff_hot.
 save v(rst) v(cal_done) v(pdo) v(flag) v(x1.vsh) v(x1.vbl) v(x1.xdisc.thr) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 20n 560u 0 500n uic
 
