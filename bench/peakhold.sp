@@ -18,8 +18,9 @@ vread read_source 0 pwl(0 0 150u 0 150.001u {vdd} 152u {vdd})
 
 * time grid around the peak
 * A breakpoint every 20 ns from 0.5 us to 1.7 us after the charge, which spans the peaking time at
-* every corner, keeps the steps near the shaper's peak below about 8 ns. With only the 500 ns largest
-* step the points near the peak can be 100 ns apart, which reads a 400 mV peak up to about 4 mV low.
+* every corner, keeps the steps near the shaper's peak at most about 11 ns long. With only the 500 ns
+* largest step the points near the peak can be 100 ns apart, which reads a 400 mV peak up to about
+* 4 mV low.
 vgrid grid 0 pulse(0 1 144.5u 20n 20n 20n 80n 15)
 rgrid grid 0 1meg
 
