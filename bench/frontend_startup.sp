@@ -42,10 +42,16 @@ cload_vsh vsh 0 100f $ estimate of the disc and PD gates, which this bench leave
 * holder does not have.
 .option gmin=1e-15 rshunt=1e14
 
+* integration method
+* With the trapezoidal rule the holder's switches needed steps of 20 ns, and 200 ns steps left
+* 1.1 mV across a closed switch. Gear's damping allows 100 ns steps, which move the baseline figures
+* by at most 0.01 mV for a quarter of the run time.
+.option method=gear
+
 .control
 set num_threads=1
 save v(vsh) v(vbl) v(vdd) v(rst) v(xcsa.shortgate) v(xblh.conn)
-tran 10n 780u 0 20n uic
+tran 10n 780u 0 100n uic
 let baseline = v(vsh) - v(vbl)
 
 * find the release of the Cf short and the fall of rst
