@@ -43,9 +43,9 @@ cload_vsh vsh 0 100f $ estimate of the disc and PD gates, which this bench leave
 .option gmin=1e-15 rshunt=1e14
 
 * integration method
-* With the trapezoidal rule the holder's switches needed steps of 20 ns, and 200 ns steps left
-* 1.1 mV across a closed switch. Gear's damping allows 100 ns steps, which move the baseline figures
-* by at most 0.01 mV for a quarter of the run time.
+* With the trapezoidal rule the holder's switches needed 20 ns steps (200 ns steps left 1.1 mV across
+* a closed switch). Gear's damping allows 100 ns steps, which move the baseline figures by at most
+* 0.01 mV and cut the run time to a quarter.
 .option method=gear
 
 .control
