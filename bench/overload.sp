@@ -1,7 +1,7 @@
 locus-peak recovery from a 20 fC event
 .include $ROOT/spice/channel.spice
 
-.param t_release=125u clock_cycles=200
+.param t_release=125u clock_cycles=170
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
 .param ithr_leak=85n ithr_event={40n+ithr_leak} ithr_cal={2u+ithr_leak}
@@ -18,8 +18,8 @@ iq2 0 in pwl(0 0 {t_small} 0 {t_small+1n} 50n {t_small+10n} 50n {t_small+11n} 0)
 vread read_source 0 pwl(0 0 {t_big+8u} 0 {t_big+8.001u} {vdd} {t_big+10u} {vdd} {t_big+10.001u} 0
 + {t_small+6u} 0 {t_small+6.001u} {vdd} {t_small+8u} {vdd})
 
-* time grid around the second peak
-vgrid grid 0 pulse(0 1 {t_small+0.5u} 9n 9n 1n 20n 200)
+* time grid around the second peak, a breakpoint every 20 ns from 0.5 us to 1.7 us after its charge
+vgrid grid 0 pulse(0 1 {t_small+0.5u} 20n 20n 20n 80n 15)
 rgrid grid 0 1meg
 
 * times for the control section
@@ -28,6 +28,10 @@ rgrid grid 0 1meg
 .csparam t_stop={t_small+8u}
 
 .control
+* restore ngspice's default truncation tolerance
+* ngspice cuts trtol from 7 to 1 whenever XSPICE devices are present, here the logic's cosimulation
+* and bridges, which makes a whole-channel run step about twice as finely as a block bench.
+set xtrtol=7
 save v(pdo) v(x1.vsh) v(x1.vbl) v(vdd)
 tran 20n $&t_stop 0 500n uic
 let t_before = t_big - 1u
