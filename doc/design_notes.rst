@@ -145,7 +145,7 @@ Mz coupled the pulse into its gate line
    so Mz conducts more than Mf during a large pulse.
    Fix: the vgz hold capacitor is 1.5 pF, which balances this against the holder's undershoot at
    ff_hot. ss_cold keeps 1.22 mV, from the holder's undershoot of about -1.6 mV against the front
-   end's own +0.40 mV.
+   end's own +0.40 mV. Superseded by the shared gate line below (Recovery from a 20 fC event).
 
 Stage 1 margin at ff_hot
    Symptom: 45.5 deg at ff_hot (``loop_shaper1``), and 41.8 deg with a 0.3 pF Miller capacitor.
@@ -434,6 +434,60 @@ Bench stop times from parameters
    parameters.
    Fix: the decks pass their times to the control section with ``.csparam``.
 
+Recovery from a 20 fC event at ff_hot
+   Symptom: a 0.5 fC event 30 us after a 20 fC event was not held (``overload``, ff_hot, 862 mV of
+   error). flag stayed high to the end, pdo kept its first read level, and the baseline was
+   9.5 mV high 30 us after the event.
+   Cause: Mz's own gate line took the gate-to-well kick of the twenty Mz copies (-44 mV, against
+   -6 mV on Mf's line) and recovers over milliseconds, so Mz outran Mf and the tail stayed above
+   flag's falling trip point, about 1 mV above VBL at 40 nA. The detector re-arms only after flag
+   has been low.
+   Fix: Mf and Mz share one gate line, set by fourteen separate replicas of Mf with a 4 pF
+   capacitor. flag falls 7 us after the event and the error is 2.12 mV (schematic, commit
+   6fbf11b).
+
+Recovery from a 20 fC event at ss_cold
+   Symptom: the same bench at ss_cold read 581 mV, with flag high after the event although the
+   shaper output came back within 0.3 mV of its level before it.
+   Cause: the step of ithr from 2 uA to 40 nA after calibration lowered VBL by 1.3 mV through the
+   VBL buffer's output resistance (0.68 kOhm at ss_cold), and the holder's injector, referred to
+   VBL while its integrator was still cut off, lifted the baseline 2.2 mV, above flag's falling
+   trip point.
+   Fix: the injector's reference side takes the unbuffered VBL level (blref). The error is
+   0.89 mV and flag falls 6 us after the event (schematic, commit 6fbf11b).
+
+Charge amplifier saturated after a 20 fC event
+   Symptom: the 0.5 fC event 30 us after a 20 fC event at ss_cold gives a 26.7 mV shaper peak
+   instead of about 90 mV, and the charge amplifier's output sits at 0.18 V from the large event
+   to the end of the run (``overload``, schematic, commit 6fbf11b).
+   Cause: reset leaves the output 110 mV below the input with Mf nearly off, which leaves about
+   250 mV of swing (about 12 fC). The excess stays on the input, and Mf, whose gate line is still
+   settling 20 us after reset, does not remove it within the run.
+   Fix: none. The row compares the held value with the event's own shaper peak, which the
+   detector holds within 1.9 mV; the lost gain after an overload is not judged by a row.
+
+Whole-channel runs stepped twice as finely as the block benches
+   Symptom: ``peakhold`` took about 175 s of one core at tt, with 13,146 time points.
+   Cause: ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, here the logic's
+   cosimulation and its bridges, and only ``set xtrtol`` overrides it. The 10 ns grid around the
+   peak gave about 4,600 of the points, and the clock ran 30 cycles past cal_done.
+   Fix: the event benches set xtrtol to 7, their grid is one breakpoint every 20 ns from 0.5 to
+   1.7 us after the charge, and the clock runs 170 cycles. ``peakhold`` takes about 96 s with
+   6,287 points, and its figures move by at most 0.084 mV. The channel bench keeps trtol at 1,
+   because its held values are read without a grid and its gain then moved by 0.9 mV/fC at
+   ff_hot. ``frontend_startup`` uses Gear integration with 100 ns steps (a quarter of the time,
+   figures within 0.01 mV). Device bypass broke the channel (a 2 fC peak held 850 mV instead of
+   1233 mV) and is not used.
+
+Clock edge at the reset release
+   Symptom: the restart bench's cal_done at tt moved from 14.515 to 14.415 us when only the
+   solver's tolerance changed (schematic).
+   Cause: the benches start the clock 0.5 us before rst falls with a 100 ns period, so a rising
+   clock edge crosses mid-supply at the same instant as rst's fall, and which of the two the
+   logic sees first depends on where the time points land.
+   Fix: none in the benches. The calibration time moves by one clock period, within the
+   cal_time row, and a user who releases rst on a clock edge sees the same one-period spread.
+
 Wire loads slowed the comparator
    Symptom: the comparator delay at 5 mV overdrive rose from 69.7 ns to 79.7 ns at ff_hot
    (``disc_tran``) once the discriminator and trim DAC had their wire-load estimates.
@@ -594,7 +648,15 @@ Chold dropped before the latch
    Cause: when the input falls far below Chold, the pair's tail and first-stage nodes move, and their
    charge couples onto Chold through the input pair's gate capacitance. It returns at the
    reconfiguration.
-   Fix: none yet.
+   Fix: the detector's load is half a bias unit, a copy of the local diode, so the latch sets
+   after n1 has moved about 0.15 V instead of 0.25 V, before the pair device on Chold enters
+   triode. Charge probes on each branch into Chold had put 1.51 fC of the 1.41 fC net loss into
+   the gates of xm1a and xm1b. The drop is then 0.290, 0.168 and 0.212 mV at ss_cold, tt and
+   ff_hot (``pd_alone``, schematic, commit 719199b), and 0.34 and 0.40 mV at the crossings ss_hot
+   and ss_rc_low (scratch copies of ``pd_alone``). A wider detector device (0.300 mV) adds
+   capacitance on n1, a pair at L = 0.5 um (0.483 mV) changes the loop and the drawing, an NMOS
+   clamp on n1 made it worse (1.237 mV), and a load of 0.7 um (0.157 mV) leaves a load-to-detector
+   ratio of only 1.55 at ff_hot, thin against mismatch.
 
 Peak detector layout
 --------------------
@@ -837,6 +899,14 @@ apart. It is listed in ``signoff/pending`` under crossed-shaper-tail. The peak d
 misses at ss_hot and ss_rc_low as it does at ss_cold, and its write-loop margin misses everywhere; both
 rows are listed already. The peaking time leaves 0.95 to 1.05 us at six of the nine corners, as
 the passive corners move it; its row is judged at tt only.
+
+Two later changes moved these rows, each run at the crossings for its own bench only (schematic).
+With Mf and Mz on one gate line (commit 6fbf11b) every tail is negative, because the gate coupling
+that used to cancel part of the holder's undershoot is gone: ``tail`` reads 0.17 mV at ss_hot,
+1.25 mV at ff_cold, 0.11 mV at ss_rc_low, 2.77 mV at ff_rc_high, 0.91 mV at tt_rc_high and 0.19 mV
+at tt_rc_low, so ff_cold now misses too. With the detector's half-unit load (commit 719199b) the
+hold drop for 400 mV is 0.34 mV at ss_hot and 0.40 mV at ss_rc_low, within its row (scratch copies
+of ``pd_alone`` armed 20 ns after the crossing).
 
 Run time
 --------
