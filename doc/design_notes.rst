@@ -193,6 +193,17 @@ Small-event gain at ff_hot follows the CSA's level
    points of Mf and Mz in the pole-zero pair are the first suspects.
    Fix: the CSA's level at ff_hot is kept where the previous design had it. The cause stays open.
 
+Gain margin at ss_cold
+   Symptom: the whole run of commit 9e3fadd reads 178.79 mV/fC at ss_cold and 218.59 mV/fC at
+   ff_hot in the channel bench (extracted core), 8.8 and 11.4 mV/fC inside the gain window, where
+   10 on each side was aimed at.
+   Cause: the span of 39.8 mV/fC is the front end's own. ``noise`` reads 180.8 and 213.0 mV/fC for
+   its peak, and the shaper peaks in ``peakhold`` at ss_cold (0.05, 0.5 and 2 fC) lie on one line of
+   180 mV/fC, so nothing compresses there. Most of the span is the spread over the capacitor
+   corners above. A change of a gain ratio scales both ends, and the best one (0.66% more gain)
+   leaves 9.97 mV/fC on each side, so no ratio meets 10 on both.
+   Fix: none yet. It needs a smaller spread over the passive corners.
+
 Slope of the gain at tt
    Symptom: ``noise`` at tt reads 200.6 mV/fC at 0.05 fC and a slope of 195.9 mV/fC from 0.5 to
    2 fC, a linearity error of 2.4%.
@@ -914,7 +925,18 @@ Run time
 The whole CI run on a clean clone of commit 1d3238f, with 8 cores, spent 1,983 s in ``signoff run
 signoff/channel.toml``, which ran 165 simulations with 14,483 s of simulation time between them
 (bench by bench, as ``make check`` prints it). peakhold's 39 runs took 7,744 s of that and 1,212 s of
-wall time. The gm/ID tables, the logic and the layout took about a minute more, and
-``signoff/peakdet.toml`` a few minutes. That is over the 30 minutes aimed at, and inside CI's
-120-minute limit. With the drawn core extracted in the channel configuration, every whole-channel
-run took about 2.5 times as long, which would have put the run near 80 minutes.
+wall time. That was over the 30 minutes aimed at. With the first drawn core extracted, each
+whole-channel run took about 2.5 times as long; most of that came from the detector arming on the
+kicks described under Whole channel on the extracted core, and with the core mended an extracted
+``peakhold`` run at tt takes the same 6,900 time points and about the same time as the schematic
+(125 s against 138 s of one core, ngspice's own count, scratch copies, commit 1161d11).
+
+The whole ``.ci/run`` on a clean clone of commit 9e3fadd, with the drawn core extracted in the channel
+configuration, the time grid, clock count and truncation tolerance of Whole-channel runs stepped
+twice as finely, and 8 cores, took 1,306 s from start to end, with an empty HOME. ``signoff run
+signoff/channel.toml`` took 1,204 s: 165 simulations with 7,859 s of simulation time between them,
+of which peakhold's 39 runs took 3,095 s (524 s of wall time), restart 739 s, channel 733 s,
+overload 621 s, pileup 563 s and idle_read 498 s. The longest single runs were the channel and
+restart benches at about 340 s of wall time each. ``signoff/peakdet.toml`` took 84 s (pd_alone's nine
+runs 361 s of simulation), and the package check, the gm/ID tables, the logic, the layout and pytest
+the remaining 18 s.
