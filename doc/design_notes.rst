@@ -598,7 +598,7 @@ Held peak of a 2 fC event too high in the whole channel
    10 ns around the peak the errors stayed at 5.39 mV and 8.08 mV. The source of that grid first
    had a pulse width of zero, and ngspice then placed no breakpoints at all (190 time points in
    80 us instead of about 4,600), so it has a 1 ns width.
-   Fix: none yet. The rows stay on the pending list with these figures.
+   Fix: none at the time. The cause was found later (Held peak high at 2 fC, cause found).
 
 Small events missed at ss_cold
    Symptom: a 0.05 fC event right after calibration did not set the peak detector at ss_cold, so
