@@ -47,7 +47,7 @@ xmz19 vcsa vgz blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.12
 * R1 is shorter than the 0.5 us plan. A short tau_d against longer integrators makes the peak
 * factor follow the MIM corner more closely, which cancels more of the 1/Cf spread. Every resistor
 * of the shaper is res_high_po, because ngspice drops the temperature coefficient of res_xhigh_po.
-xr1 blh s1 vss sky130_fd_pr__res_high_po_0p35 l=1353.3 $ R1 1.35 MOhm, tau_d 0.27 us, short enough that the held gain keeps 10 mV/fC from both limits
+xr1 blh s1 vss sky130_fd_pr__res_high_po_0p35 l=1503.7 $ R1 1.5 MOhm, tau_d 0.3 us
 xc1a blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
 xc1b blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
 xc1c blh s1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C1 unit
@@ -64,12 +64,12 @@ xca3 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40
 xca4 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xr2b mid plus vss sky130_fd_pr__res_high_po_0p35 l=454.95 $ 454.5 kOhm, R2 in all 500 kOhm
 xcb vdd plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=9.77 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.68 pF
-xr3a plus vbl vss sky130_fd_pr__res_high_po_0p35 l=5137 $ R3 5.13 MOhm, centres the held gain between ss_cold and ff_hot
+xr3a plus vbl vss sky130_fd_pr__res_high_po_0p35 l=4478 $ R3 4.47 MOhm, centres the held gain between ss_cold and ff_hot
 
 * reference arm and feedback
 * The reference arm carries signal current, so it returns to vcsa_ref2, a replica of its own.
 xr2c vcsa_ref2 minus vss sky130_fd_pr__res_high_po_0p35 l=500.99 $ R2 500 kOhm
-xr3b minus vsh vss sky130_fd_pr__res_high_po_0p35 l=5137 $ R3 5.13 MOhm
+xr3b minus vsh vss sky130_fd_pr__res_high_po_0p35 l=4478 $ R3 4.47 MOhm
 xc3 minus vsh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 0.22 us, ends the wideband gain on the noise of R2 and amp2
 xamp2 plus minus vsh vbp vdd vss shaper_amp2
 
