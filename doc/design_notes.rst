@@ -194,7 +194,7 @@ Small-event gain at ff_hot follows the CSA's level
    Fix: the CSA's level at ff_hot is kept where the previous design had it. The cause stays open.
 
 Gain margin at ss_cold
-   Symptom: the whole run of commit 9e3fadd reads 178.79 mV/fC at ss_cold and 218.59 mV/fC at
+   Symptom: the whole run of commit 9e3fadd read 178.79 mV/fC at ss_cold and 218.59 mV/fC at
    ff_hot in the channel bench (extracted core), 8.8 and 11.4 mV/fC inside the gain window, where
    10 on each side was aimed at.
    Cause: the span of 39.8 mV/fC is the front end's own. ``noise`` reads 180.8 and 213.0 mV/fC for
@@ -202,7 +202,15 @@ Gain margin at ss_cold
    180 mV/fC, so nothing compresses there. Most of the span is the spread over the capacitor
    corners above. A change of a gain ratio scales both ends, and the best one (0.66% more gain)
    leaves 9.97 mV/fC on each side, so no ratio meets 10 on both.
-   Fix: none yet. It needs a smaller spread over the passive corners.
+   Attempt 1: R1 10% shorter (1.35 MOhm, tau_d 0.27 us), so that the peak factor follows the MIM
+   corner more closely, and R3 15% longer (5.13 MOhm) to bring the gain back. ``noise`` read a
+   ratio of 1.171 between ff_hot and ss_cold instead of 1.178 (1.168 with R1 15% shorter, 1.157 with
+   30%), ENC 74.2 to 88.6 e and a peaking time of 1.004 us at tt. The whole run of commit 091ff26
+   read 180.20 and 218.92 mV/fC, 10.2 and 11.1 mV/fC inside the window, but baseline_shift_mismatch
+   rose to 0.563 mV at tt (sample 4, limit 0.3 mV), and that run's simulations took 14,216 s
+   against 7,859 s. Taken back.
+   Fix: none yet. It needs a smaller spread over the passive corners that leaves the baseline
+   after calibration where it is.
 
 Slope of the gain at tt
    Symptom: ``noise`` at tt reads 200.6 mV/fC at 0.05 fC and a slope of 195.9 mV/fC from 0.5 to
