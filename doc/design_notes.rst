@@ -948,3 +948,7 @@ overload 621 s, pileup 563 s and idle_read 498 s. The longest single runs were t
 restart benches at about 340 s of wall time each. ``signoff/peakdet.toml`` took 84 s (pd_alone's nine
 runs 361 s of simulation), and the package check, the gm/ID tables, the logic, the layout and pytest
 the remaining 18 s.
+
+A later whole run on a clean clone of commit 091ff26, whose change of R1 and R3 was taken back,
+took 2,247 s, with 14,216 s of simulation over the same 165 runs (peakhold 7,192 s, channel 1,757 s,
+restart 1,419 s). Why the same benches took about twice as long there was not looked into.
