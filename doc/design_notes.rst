@@ -951,4 +951,7 @@ the remaining 18 s.
 
 A later whole run on a clean clone of commit 091ff26, whose change of R1 and R3 was taken back,
 took 2,247 s, with 14,216 s of simulation over the same 165 runs (peakhold 7,192 s, channel 1,757 s,
-restart 1,419 s). Why the same benches took about twice as long there was not looked into.
+restart 1,419 s). The machine's own speed moved at least part of that: afterwards the same
+extracted ``peakhold`` run at tt and 2 fC on commit 3355edb took 173 s of ngspice's analysis time for
+the same 6,922 time points that had taken 125 s at commit 1161d11. The run time of CI therefore
+varies by tens of percent from one run to the next, and the 1,306 s above is one measurement.
