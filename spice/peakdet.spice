@@ -98,7 +98,7 @@ xcf vsf vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, kT/C of 0.12 mV
 
 * inverting input from the shaper output
 * The gate of xvs ramps over about a microsecond, so the charge that vm holds leaves into
-* vsh as a small current instead of a step that the shaper would pass on to the discriminator.
+* vsf as a small current instead of a step that the shaper would pass on to the discriminator.
 xvs vsf gvs vm vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ passes 0.8 to 1.31 V with its gate at vss, small gate charge
 
 * inverting input from the own output, only once xvs is off
@@ -152,11 +152,11 @@ xdetn cy vnl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 
 * Chold against the input, for the return to tracking
 * After a read Chold is brought down to just above the input while vm still follows the own
-* output, so vm meets vsh at nearly its own level and gives up little charge. Chold stays
+* output, so vm meets vsf at nearly its own level and gives up little charge. Chold stays
 * above the input, so tracking resumes with the charging PMOS off and no burst. The pair is
-* always on and never switched, so its gate on vsh draws only a smooth current.
+* always on and never switched, so its gate on vsf draws only a smooth current.
 xa1 ad1 hold atail vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ gm/ID 22, small gate on Chold
-xa2 ca vsf atail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times xa1, so the trip sits about 50 mV above vsh and the return ends above it after the comparator's delay
+xa2 ca vsf atail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times xa1, so the trip sits about 50 mV above vsf and the return ends above it after the comparator's delay
 xa5 atail vnl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a bias unit
 xa3 ad1 ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 12, small so the trip is quick
 xa4 ca ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 12
