@@ -752,9 +752,10 @@ Held peak high on the extracted core
    Fix: an RC of about 55 ns (183 kOhm and 0.3 pF) before the amplifier's input. Near the peak the
    filtered input falls short of the peak by tau squared times the same curvature, so the two
    errors cancel at every amplitude. The filtered node also keeps the core's switching charge off
-   the shaper output. The replay reads 2.16 mV (extracted) and 0.36 mV (schematic), ``pd_alone``
-   on the extracted core reads at most 2.71 mV (ff_hot, 400 mV), and the largest kick on vsh in
-   ``pd_cases`` is 0.52 mV (ss_cold), against 6.9 mV before (ff_hot).
+   the shaper output. At commit b709517 the replay reads 2.16 mV (extracted) and 0.36 mV
+   (schematic), ``pd_alone`` on the extracted core reads at most 2.71 mV (ff_hot, 400 mV), and the
+   largest kick on vsh in ``pd_cases`` is 0.52 mV (ss_cold, extracted), against 6.9 mV before
+   (ff_hot, extracted).
 
 Small peaks held high at ss_cold on the extracted core
    Symptom: ``peakhold`` read 4.18 mV at ss_cold for 0.05 fC on the extracted core (commit b709517),
@@ -768,13 +769,15 @@ Small peaks held high at ss_cold on the extracted core
    Fix: the charging PMOS, its guards and the T-switch PMOS share one well beside the T-switch NMOS,
    which halves midp to 9.2 fF. ``pd_alone`` on the extracted core then reads 1.29 mV at ss_cold
    for 10 mV and at most 2.50 mV (ff_hot, 400 mV), and the write loop's margin at 3 nA falls to
-   18.1 deg at ff_hot.
+   18.1 deg at ff_hot (commit 32da3b2, extracted). ``peakhold`` at ss_cold for 0.05 fC reads
+   0.95 mV (extracted, same commit).
 
 Read-loop phase a turn away on the extracted core
    Symptom: ``loop_pd`` printed a margin of 407.6 deg at ff_hot on the extracted core.
    Cause: the unwrapped phase started a turn away at 1 kHz.
-   Fix: the bench takes the phase at the crossover into -180 to 180 deg. The margin is 47.6 deg at
-   ff_hot on the extracted core (50.9 deg on the schematic).
+   Fix: the bench takes the phase at the crossover into -180 to 180 deg. The margin is 47.4 deg at
+   ff_hot on the extracted core in the whole run of commit 9e3fadd (50.9 deg on the schematic,
+   commit 1d3238f).
 
 Crossed corners
 ---------------
