@@ -492,7 +492,7 @@ Whole-channel runs stepped twice as finely as the block benches
    peak gave about 4,600 of the points, and the clock ran 30 cycles past cal_done.
    Fix: the event benches set xtrtol to 7, their grid is one breakpoint every 20 ns from 0.5 to
    1.7 us after the charge, and the clock runs 170 cycles. ``peakhold`` takes about 96 s with
-   6,287 points, and its figures move by at most 0.084 mV. The channel bench keeps trtol at 1,
+   6,287 points at tt (schematic, commit 32a238d), and its figures move by at most 0.084 mV. The channel bench keeps trtol at 1,
    because its held values are read without a grid and its gain then moved by 0.9 mV/fC at
    ff_hot. ``frontend_startup`` uses Gear integration with 100 ns steps (a quarter of the time,
    figures within 0.01 mV). Device bypass broke the channel (a 2 fC peak held 850 mV instead of
@@ -500,7 +500,7 @@ Whole-channel runs stepped twice as finely as the block benches
 
 Clock edge at the reset release
    Symptom: the restart bench's cal_done at tt moved from 14.515 to 14.415 us when only the
-   solver's tolerance changed (schematic).
+   solver's tolerance changed (schematic, commit 32a238d).
    Cause: the benches start the clock 0.5 us before rst falls with a 100 ns period, so a rising
    clock edge crosses mid-supply at the same instant as rst's fall, and which of the two the
    logic sees first depends on where the time points land.
