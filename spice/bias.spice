@@ -80,7 +80,7 @@ xmp3 pico pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1
 xmn3 pico pico vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ deep weak inversion, gm/ID 26, so xmn4 and xmn5 scale by W/L
 
 * reset gate bias
-* Mf and the twenty Mz copies share one gate line, set by fourteen copies of Mf fed with fourteen times
+* Mf and the twenty-one Mz copies share one gate line, set by fourteen copies of Mf fed with fourteen times
 * the current that gives Mf 2 GOhm at zero drain voltage. The gate capacitor returns to vcsa_ref, so the
 * supply ramp leaves Mf and Mz nearly off and the replicas pull the gate down over a few milliseconds. A
 * weak Mz keeps the baseline within 2 mV from the end of the reset, while the reset switch in the charge

@@ -22,7 +22,8 @@ xcz16 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
 xcz17 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
 xcz18 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
 xcz19 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
-xmz0 vcsa vgf blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ Mz, one of twenty copies of Mf, each its own mismatch draw
+xcz20 vcsa blh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cz unit
+xmz0 vcsa vgf blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ Mz, one of twenty-one copies of Mf, each its own mismatch draw
 xmz1 vcsa vgf blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmz2 vcsa vgf blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmz3 vcsa vgf blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -42,6 +43,7 @@ xmz16 vcsa vgf blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.12
 xmz17 vcsa vgf blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmz18 vcsa vgf blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmz19 vcsa vgf blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmz20 vcsa vgf blh vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * differentiator
 * R1 is shorter than the 0.5 us plan. A short tau_d against longer integrators makes the peak
@@ -58,19 +60,19 @@ xamp1 vcsa_ref blh s1 vbp vdd vss shaper_amp1
 * Two RC sections on grounded MOS capacitors. The second section has ten times the impedance of the
 * first, so the two poles stay within a factor of two of each other.
 xr2a s1 mid vss sky130_fd_pr__res_high_po_0p35 l=44.67 $ 45.5 kOhm
-xca1 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.7 pF, lvt stays inverted at 0.52 V, sets 1 us peaking with R1
-xca2 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xca3 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xca4 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=11.6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xca1 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25.5 l=11.6 ad=7.4 as=7.4 pd=51.58 ps=51.58 $ 2.2 pF, lvt stays inverted at 0.52 V; the integrators on MOS capacitors, which do not follow the MIM corner, set most of the 1 us peaking
+xca2 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25.5 l=11.6 ad=7.4 as=7.4 pd=51.58 ps=51.58
+xca3 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25.5 l=11.6 ad=7.4 as=7.4 pd=51.58 ps=51.58
+xca4 vdd mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25.5 l=11.6 ad=7.4 as=7.4 pd=51.58 ps=51.58
 xr2b mid plus vss sky130_fd_pr__res_high_po_0p35 l=454.95 $ 454.5 kOhm, R2 in all 500 kOhm
-xcb vdd plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=9.77 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.68 pF
+xcb vdd plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.75 l=9.77 ad=3.7 as=3.7 pd=26.08 ps=26.08 $ 0.87 pF
 xr3a plus vbl vss sky130_fd_pr__res_high_po_0p35 l=4478 $ R3 4.47 MOhm, centres the held gain between ss_cold and ff_hot
 
 * reference arm and feedback
 * The reference arm carries signal current, so it returns to vcsa_ref2, a replica of its own.
 xr2c vcsa_ref2 minus vss sky130_fd_pr__res_high_po_0p35 l=500.99 $ R2 500 kOhm
 xr3b minus vsh vss sky130_fd_pr__res_high_po_0p35 l=4478 $ R3 4.47 MOhm
-xc3 minus vsh sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 0.22 us, ends the wideband gain on the noise of R2 and amp2
+xc3 minus vsh sky130_fd_pr__cap_mim_m3_1 w=3.43 l=3.43 $ half a unit cell, 0.12 us, ends the wideband gain on the noise of R2 and amp2; a larger MIM pole here follows the MIM corner the same way as 1/Cf
 xamp2 plus minus vsh vbp vdd vss shaper_amp2
 
 .ends shaper
