@@ -209,8 +209,23 @@ Gain margin at ss_cold
    read 180.20 and 218.92 mV/fC, 10.2 and 11.1 mV/fC inside the window, but baseline_shift_mismatch
    rose to 0.563 mV at tt (sample 4, limit 0.3 mV), and that run's simulations took 14,216 s
    against 7,859 s. Taken back.
-   Fix: none yet. It needs a smaller spread over the passive corners that leaves the baseline
-   after calibration where it is.
+   Attempt 2: find which MIM capacitor carries the spread. ``noise`` at tt (schematic, commit
+   51cd096 with one capacitor group at a time drawn about 9.5% larger) moved the small-signal gain
+   by -8.5% for Cf, +9.9% for Cz, -3.0% for C1, -2.0% for C3 and -0.9% for stage 2's Miller
+   capacitor. C1's own ratio (-9%) is mostly won back by the peak factor of a longer tau_d (+6%),
+   but C3 is a MIM pole inside the shaping and follows the corner the same way as 1/Cf. Removing C3
+   gave a ratio of 1.154 between ff_hot and ss_cold at 0.05 fC, against 1.173, but ENC rose to 89 to
+   109 e once the peaking time was brought back.
+   Fix: C3 at half a unit (0.12 us instead of 0.22 us), which keeps most of its noise filtering;
+   integrator capacitors 27.5% larger, so that more of the peaking comes from MOS capacitors that do
+   not follow the MIM corner; and 21 Cz units with 21 Mz copies, so that the pole-zero match holds,
+   to bring the gain back. No resistor and no DC level moves. ``noise`` (schematic, commit 6f5461f)
+   reads a 0.5 to 2 fC slope of 184.65 / 197.06 / 214.73 mV/fC at ss_cold / tt / ff_hot (ratio 1.163
+   against 1.197), ENC 74.2 / 80.6 / 89.4 e and a peaking time of 1.036 us at tt. The channel bench
+   (extracted core, same commit) reads 183.70 / 199.41 / 218.65 mV/fC, 13.7 and 11.4 mV/fC inside
+   the window. At tt ``frontend_startup`` over its 4 mismatch samples reads at most 0.124 mV of
+   baseline shift (limit 0.3), ``tail`` at most 0.49 mV (ss_cold) and ``loop_blh``,
+   ``loop_shaper1`` and ``loop_shaper2`` at least 74.9, 60.4 and 73.1 deg over the three corners.
 
 Slope of the gain at tt
    Symptom: ``noise`` at tt reads 200.6 mV/fC at 0.05 fC and a slope of 195.9 mV/fC from 0.5 to
