@@ -945,6 +945,21 @@ at tt_rc_low, so ff_cold now misses too. With the detector's half-unit load (com
 hold drop for 400 mV is 0.34 mV at ss_hot and 0.40 mV at ss_rc_low, within its row (scratch copies
 of ``pd_alone`` armed 20 ns after the crossing).
 
+The gain change of commit 6f5461f moved the crossed tails a little: ``tail`` reads 2.49 mV at
+ff_rc_high, 1.19 mV at ff_cold, 0.10 mV at ss_hot and ss_rc_low, 0.67 mV at tt_rc_high and 0.17 mV
+at tt_rc_low (schematic, bench/crossed.toml). A scratch copy of ``tail`` that also prints the
+operating point and the nodes up to 9 us after the charge found the cause of the tail that is left.
+At every corner it grows with the DC difference between the charge amplifier's output and blh, the
+node that Mz returns to: 29.1 mV at ff_rc_high (-4.3 mV at vsh 9 us after the charge), 19.5 mV at
+ff_cold (-1.7 mV), 10.5 mV at ss_cold (-1.1 mV), 6.9 mV at tt (-0.8 mV) and 0.2 mV at ff_hot
+(-0.3 mV). Mf returns to the amplifier's input, which sits within 1.3 mV of its output. blh follows
+vcsa_ref, the replica of that input, and the replica's 8 uA comes from the fixed bias unit while the
+input device's current comes from the poly resistors of the fold and the load. So the replica moves
+away from the input at the resistor corners, more so at high resistance. The weak-inversion Mz copies
+then conduct about exp(dV/UT) times Mf's share, and the pole-zero cancellation leaves a slow undershoot
+with Mf's time constant. The fix is a replica whose current follows the same resistors, a scaled copy
+of the charge amplifier's own amplifier for example. It is not made yet.
+
 Run time
 --------
 
