@@ -9,7 +9,7 @@ CROSSED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold,ss_rc_low,ff_rc_high,tt_rc_h
 CROSSED_BENCHES := bias_kick loop_vbl loop_csa noise tail loop_shaper1 loop_shaper2 blh_mode loop_blh \
 	disc_dc disc_tran loop_pd pd_write pd_alone
 
-.PHONY: all deps gmid logic channel layout layout-picture check tests crossed clean
+.PHONY: all deps gmid logic logic-bench channel layout layout-picture check tests crossed clean
 
 all: deps gmid logic channel
 
@@ -18,6 +18,7 @@ deps:
 	@$(PYTHON) -c "import numpy, pytest, gdstk"
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
+	@command -v verilator >/dev/null || { echo "verilator is missing"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
 
 gmid: build/gmid/nfet_01v8.npz
@@ -30,6 +31,10 @@ logic: build/cal/cal_cosim.vvp
 build/cal/cal_cosim.vvp: rtl/cal.sv rtl/cal_cosim.sv
 	mkdir -p build/cal
 	iverilog -g2012 -o $@ rtl/cal_cosim.sv rtl/cal.sv
+
+# Trim search benches in Icarus and Verilator, outside signoff
+logic-bench:
+	$(PYTHON) scripts/logic_bench.py
 
 layout: build/peakdet_core.gds
 
