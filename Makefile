@@ -9,13 +9,13 @@ CROSSED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold,ss_rc_low,ff_rc_high,tt_rc_h
 CROSSED_BENCHES := bias_kick loop_vbl loop_csa noise tail loop_shaper1 loop_shaper2 blh_mode loop_blh \
 	disc_dc disc_tran loop_pd pd_write pd_alone
 
-.PHONY: all deps gmid logic logic-bench channel layout layout-picture check tests crossed clean
+.PHONY: all deps gmid logic logic-bench channel layout layout-picture check tests crossed datasheet clean
 
 all: deps gmid logic channel
 
 deps:
 	@bash scripts/install.sh
-	@$(PYTHON) -c "import numpy, pytest, gdstk"
+	@$(PYTHON) -c "import numpy, pytest, gdstk, matplotlib"
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
 	@command -v verilator >/dev/null || { echo "verilator is missing"; exit 1; }
@@ -52,6 +52,8 @@ tests: deps gmid
 	$(PYTHON) -m pytest -q tests
 
 check: deps gmid logic layout
+	@mkdir -p build/signoff
+	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')" > build/signoff/commit
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		start=$$(date +%s); \
@@ -65,6 +67,10 @@ check: deps gmid logic layout
 crossed: deps gmid logic layout
 	$(SIGNOFF) sim bench/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 4 --out build/crossed
 	@echo "crossed: table in build/crossed/spec/table.md, figures in build/crossed/spec/values.csv"
+
+# Datasheet tables and curves from the last make check
+datasheet: deps
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

@@ -117,5 +117,9 @@ let peak_mv = (top - base) * 1000
 let tail_mv = abs(late - base) * 1000
 echo "peak_2fc_mv = $&peak_mv"
 echo "tail_mv = $&tail_mv"
+
+* keep the pulse for the datasheet
+set wr_singlescale
+wrdata shaper_pulse.txt v(vsh)
 .endc
 .end

@@ -2,7 +2,7 @@
 # Install the packages the project needs
 set -euo pipefail
 
-packages=(make rsync python3-numpy python3-pytest python3-pip)
+packages=(make rsync python3-numpy python3-pytest python3-pip python3-matplotlib)
 python=${PYTHON:-/usr/bin/python3}
 
 # Find what is missing

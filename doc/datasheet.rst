@@ -1,0 +1,196 @@
+locus-peak readout channel
+==========================
+
+locus-peak reads one 250 um silicon pixel of a spectroscopic X-ray imaging chip and gives the energy
+of each photon as a held analog level. It is built on SKY130 at transistor level and trims its own
+discriminator after every reset.
+
+- Charge gain at the held output: 200 mV/fC within 15% at every corner
+- Noise: ENC below 150 electrons rms at 200 fF of detector capacitance, 1 us peaking
+- Multi-phase peak detector: the same amplifier writes the peak and then buffers it, so its offset
+  cancels; the held peak is within 5 mV of the shaper's peak from 0.05 to 2 fC
+- Self-trimming discriminator: a five-bit search of the trim word against the baseline after each
+  reset, done 14.5 us after the reset falls
+- One supply of 1.62 to 1.98 V, -20 to 85 C, about 0.2 mW
+
+What the channel does
+---------------------
+
+The detector's holes flow into ``in``. A folded-cascode charge amplifier integrates them on Cf, and a
+long-channel MOS (Mf) drains Cf slowly. A pole-zero network of 21 copies of Cf and Mf turns the
+decaying step into a clean step for the CR-RC² shaper, whose semi-Gaussian pulse peaks about 1 us
+after the charge. The baseline holder keeps the shaper output at the reference VBL. The discriminator
+compares the shaper output with a threshold set by ``ithr``; its rising edge arms the peak detector,
+which holds the first peak on a 1.2 pF capacitor until ``read`` asks for it. A small SystemVerilog
+block searches the discriminator's trim word once after each reset.
+
+::
+
+     in o--[CSA]--[pole-zero]--[stage 1 CR]--[stage 2 RC²]--+-- vsh ----------------+
+            Cf,Mf      Cz,Mz       R1 C1       R2 R3        |                        |
+     sensor                          ^                      +--[BLH]                 |
+     200 fF, 1 pA                    +-----------------------'                       |
+                                                            +--[disc + trim DAC]--+--+--> flag
+                                                            |     ^       |       |
+                                                            |     | trim  v cmp   | arm
+                                                            |   [cal logic] <-- clk, rst
+                                                            |     --> trim[4:0], cal_done
+                                                            +--[peak detector]<---+
+                                                                   ^ read  --> pdo
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 30 42
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - one supply for analog and logic
+   * - in
+     - analog input
+     - vdd minus the input device's Vsg
+     - detector electrode, DC-coupled, holes in
+   * - iref
+     - analog input
+     - 1 uA into the pin
+     - reference of every bias current
+   * - ithr
+     - analog input
+     - 0 to 2 uA into the pin
+     - threshold through the channel's 100 kOhm on VBL; 1 uA is 100 mV, about 0.5 fC
+   * - clk
+     - digital input
+     - 10 MHz
+     - calibration logic only; may stop after cal_done
+   * - rst
+     - digital input
+     - active high, every pulse at least 120 us wide
+     - shorts Cf early in the pulse, puts the BLH in fast mode, clears the peak detector; the
+       search starts when it falls
+   * - read
+     - digital input
+     - active high
+     - connects the held peak to pdo once it is held; its falling edge re-arms the detector
+   * - pdo
+     - analog output
+     - VBL to VBL + 0.46 V
+     - held peak, driven while read is high, into 1 pF
+   * - flag
+     - digital output
+     - CMOS
+     - discriminator output
+   * - trim[4:0], cal_done
+     - digital outputs
+     - CMOS
+     - trim word and calibration done, from the logic through kit buffers
+
+Timing
+------
+
+::
+
+   vdd    __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   rst    __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________________________
+            |<--- at least 120 us --->|
+   Cf short __/‾‾‾‾\_____________________________________________________________________
+            |<31-33us>|
+   clk    ______________________________/‾\_/‾\_/‾\ ... /‾\_/‾\________________________
+   cal_done ____________________________|<-- 14.4 to 14.5 us -->/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   charge              no charge from the short's release to cal_done      ^ event
+   vsh    ___________________________________________________________/‾\_______________
+   flag   ___________________________________________________________/‾\_______________
+   read   _____________________________________________________________________/‾‾‾\___
+   pdo    ---------------------------------------------------------------------<peak>--
+
+Hold rst high for at least 120 us after the supply is up, and make every later rst pulse at least
+120 us wide. The charge amplifier's feedback capacitor is shorted for the first 31 to 33 us of each
+pulse only, so the fast baseline holder absorbs its release before rst falls. The search starts when
+rst falls and cal_done rises 14.4 to 14.5 us later. No charge may arrive from the release of the
+short to cal_done (about 102 us for a 120 us pulse, W - 31.6 + 14.4 us for a pulse W us wide),
+because such a photon moves the baseline that the search trims against. If rst rises again within
+about 50 us of its previous fall, the short does not act again, and the whole pulse must be free of
+charge.
+
+Raise read after flag. pdo is connected only once the peak is held, so a read raised with flag waits
+for the peak; for a 400 mV peak pdo is within 1 mV of its final value 1.43 to 1.54 us after flag.
+The falling edge of read returns the detector to tracking, and it then arms on the next flag edge.
+The timing figures come from the start-up bench (``frontend_startup``) and the detector's case bench
+(``pd_cases``) of the whole run of commit 9e3fadd at tt, ss_cold and ff_hot, with the peak
+detector's core extracted and the rest on schematics.
+
+Operating conditions
+--------------------
+
+Every row below is judged at three corners: tt (typical transistors and passives, 1.8 V, 27 C),
+ss_cold (slow transistors, resistors and capacitors high, 1.62 V, -20 C) and ff_hot (fast
+transistors, resistors and capacitors low, 1.98 V, 85 C), unless the row names fewer. Rows with
+mismatch are run over fixed-seed samples. The detector is 200 fF with 1 pA of leakage; the threshold
+current and iref come through 10 MOhm, clk, rst and read through 50 Ohm, and every digital output
+drives a kit buffer.
+
+Electrical characteristics
+--------------------------
+
+The table is written by ``make datasheet`` from the reports of the last whole run of ``make check``
+and names that run's commit in its first line. Basis says what was simulated. "schematic, PD core
+extracted" means that the peak detector's analog core comes from its drawn layout, extracted with
+capacitance only, and every other block from its schematic with estimated wire loads. The peak
+detector's phase control is not drawn yet and is simulated from its schematic everywhere. A row marked
+pending is not met, or not built, and is listed with its reason in ``signoff/pending``.
+
+.. include:: datasheet_results.rst
+
+Estimates and what is not met
+-----------------------------
+
+- ENC is an estimate from ngspice's .noise analysis of the front end, which is not clocked. It
+  includes the thermal noise of the res_xhigh_po bodies, which the kit's behavioural resistor
+  leaves out, through parallel noise currents.
+- The logic's power comes from the OpenROAD flow's report at the calibration's activity and is added
+  to the transistors' figure in the power row.
+- The write loop's phase margin towards zero charging current (pd_write_margin) is not met: 18 to
+  20 deg against 45 deg at 3 nA, with 43 deg at 0.1 uA and at least 50 deg from 0.3 uA up. The loop has
+  no gain at zero net charging current, and the held-peak rows, which depend on it, are met. Three
+  attempts are recorded in the design notes.
+- At crossed corners outside the specification's three (ff process at 85 C with resistors and
+  capacitors high, and ff at -20 C), the shaper's output 5 us after a 2 fC peak is 2.5 and 1.2 mV from
+  the baseline against the 1 mV of the tail row. The cause is the reference replica of the charge
+  amplifier's input (design notes, Crossed corners).
+- The held-peak stretch goal of 2 mV is missed at some charges; the binding 5 mV row is met.
+
+Typical curves
+--------------
+
+.. figure:: datasheet_pulse.png
+
+   Shaper output for a 2 fC charge at the three corners (``tail`` bench, schematic).
+
+.. figure:: datasheet_held.png
+
+   Held output and held-peak error against charge at the three corners (``peakhold`` bench,
+   whole channel with the logic, peak detector core extracted).
+
+.. figure:: datasheet_enc.png
+
+   ENC at the three corners (``noise`` bench, .noise estimate, schematic).
+
+.. figure:: peakdet_core.png
+
+   Drawn analog core of the peak detector: common-centroid input pair with dummies, 1.2 pF hold
+   capacitor, guard rings (26,763 um²).
+
+Using it
+--------
+
+``make`` installs what is missing and builds the gm/ID tables, the logic and the channel bench at tt.
+``make check`` runs the whole sign-off (``signoff run`` on each configuration in ``signoff/``) and the
+project's tests; only a run whose last line is ``SIGNOFF PASS`` is signed off, and ``SIGNOFF OPEN``
+means that every failure is on the pending list. ``make datasheet`` then rewrites the table and the
+curves above from that run.
