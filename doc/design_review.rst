@@ -196,7 +196,11 @@ shows the repair.
      - 177.6 mV/fC at ss_cold (front end) and 224.8 mV/fC at ff_hot (held)
      - medium
      - R1, the integrators and R3 recentred the gain between the corners, and the charge
-       amplifier's folding node was lowered for headroom at ss_cold, where the gain compressed
+       amplifier's folding node was lowered for headroom at ss_cold, where the gain compressed.
+       That left 8.8 mV/fC of margin at ss_cold. C3 was then halved, because a MIM pole inside the
+       shaping follows the capacitor corner as 1/Cf does, and the integrator capacitors and Cz grew
+       to keep the peaking time and the gain: 183.7 and 218.7 mV/fC at ss_cold and ff_hot
+       (channel bench, commit 6f5461f), at least 11.3 mV/fC inside the window
      - ``channel`` gain rows; ``capgain`` rows; ``noise`` prints a linearity figure
    * - 19
      - Start-up benches ran in no configuration
