@@ -9,9 +9,9 @@ CROSSED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold,ss_rc_low,ff_rc_high,tt_rc_h
 CROSSED_BENCHES := bias_kick loop_vbl loop_csa noise tail loop_shaper1 loop_shaper2 blh_mode loop_blh \
 	disc_dc disc_tran loop_pd pd_write pd_alone
 
-.PHONY: all deps gmid logic channel layout layout-picture check tests crossed clean
+.PHONY: all deps gmid logic flow flow-picture channel layout layout-picture check tests crossed clean
 
-all: deps gmid logic channel
+all: deps gmid logic flow channel
 
 deps:
 	@bash scripts/install.sh
@@ -31,6 +31,20 @@ build/cal/cal_cosim.vvp: rtl/cal.sv rtl/cal_cosim.sv
 	mkdir -p build/cal
 	iverilog -g2012 -o $@ rtl/cal_cosim.sv rtl/cal.sv
 
+# Calibration logic through the stock OpenROAD flow
+FLOW_CORES ?= 2
+FLOW_SOURCES := rtl/cal.sv flow/run.sh flow/config.mk flow/cal.sdc flow/activity.sv flow/power.tcl
+
+flow: build/flow/power_typical.rpt
+
+build/flow/power_typical.rpt: $(FLOW_SOURCES)
+	NUM_CORES=$(FLOW_CORES) bash flow/run.sh
+
+# Picture of the routed logic, committed in doc/
+flow-picture: build/flow/power_typical.rpt
+	$${PYTHON_EXE:-python3} flow/picture.py build/flow/results/sky130hd/cal/base/6_final.gds \
+		$${FLOW_HOME}/platforms/sky130hd/sky130hd.lyp doc/flow_cal.png
+
 layout: build/peakdet_core.gds
 
 build/peakdet_core.gds: layout/peakdet.py spice/peakdet.spice
@@ -46,7 +60,7 @@ channel: logic layout
 tests: deps gmid
 	$(PYTHON) -m pytest -q tests
 
-check: deps gmid logic layout
+check: deps gmid logic flow layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		start=$$(date +%s); \

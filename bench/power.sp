@@ -25,9 +25,9 @@ meas tran t_done when v(cal_done)=$&half rise=1
 let t_from = t_done + 2u
 let t_to = t_done + 12u
 meas tran current avg i(vsupply) from=$&t_from to=$&t_to
-let power_mw = abs(current) * supply * 1000
+let transistor_mw = abs(current) * supply * 1000
 let current_ua = abs(current) * 1e6
-echo "power_mw = $&power_mw"
+echo "transistor_mw = $&transistor_mw"
 echo "current_ua = $&current_ua"
 .endc
 .end

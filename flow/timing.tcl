@@ -1,0 +1,24 @@
+# Routed logic timing at one corner
+
+# Load the routed netlist with one Liberty
+read_liberty $::env(FLOW_LIBERTY)
+read_verilog $::env(FLOW_NETLIST)
+link_design cal
+read_spef $::env(FLOW_SPEF)
+read_sdc $::env(FLOW_SDC)
+set_propagated_clock [all_clocks]
+
+# Set the 5% derate again in case the SDC loses it
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Report annotation, constraints and paths
+report_parasitic_annotation -report_unannotated
+check_setup -verbose
+report_checks -path_delay max -format full_clock_expanded -digits 4
+report_checks -path_delay min -format full_clock_expanded -digits 4
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+# Report the worst slacks for the bench
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
