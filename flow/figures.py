@@ -13,6 +13,7 @@ ROUTE_METRICS = WORK / "logs/sky130hd/cal/base/5_2_route.json"
 ROUTE_REPORT = WORK / "reports/sky130hd/cal/base/5_route_drc.rpt"
 SDC = Path("flow/cal.sdc")
 TIMING = Path("flow/timing.tcl")
+SOURCES = [Path("rtl/cal.sv"), Path("flow/config.mk"), SDC]
 SLACK = re.compile(r"^worst slack (max|min) (-?\d+(?:\.\d+)?)$", re.MULTILINE)
 
 
@@ -25,6 +26,14 @@ def need(path):
     if not path.is_file():
         fail(f"{path} is missing; run make flow")
     return path
+
+
+def check_fresh(path):
+    # Refuse a routed netlist older than the logic or its constraints
+    built = need(path).stat().st_mtime
+    stale = [str(source) for source in SOURCES if need(source).stat().st_mtime > built]
+    if stale:
+        fail(f"{path} is older than {', '.join(stale)}; run make flow")
 
 
 def liberty_files():
@@ -61,15 +70,20 @@ def slacks(corner, liberty, folder):
     with open(log, "w") as out:
         status = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(need(TIMING))],
                                 env=env, stdout=out, stderr=subprocess.STDOUT).returncode
-    text = log.read_text()
     if status != 0:
         fail(f"OpenSTA stopped with status {status} at the {corner} corner, see {log}")
+    return parse_slacks(log.read_text(), log)
+
+
+def parse_slacks(text, log):
     if "Error" in text:
-        fail(f"OpenSTA reported an error at the {corner} corner, see {log}")
-    found = dict(SLACK.findall(text))
-    if set(found) != {"max", "min"}:
-        fail(f"no worst setup or hold slack in {log}")
-    return float(found["max"]), float(found["min"])
+        fail(f"OpenSTA reported an error, see {log}")
+    found = SLACK.findall(text)
+    kinds = [kind for kind, _ in found]
+    if sorted(kinds) != ["max", "min"]:
+        fail(f"expected one worst setup and one worst hold slack in {log}, found {len(found)}")
+    values = {kind: float(value) for kind, value in found}
+    return values["max"], values["min"]
 
 
 def main():
@@ -77,6 +91,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Read the router's violations
+    check_fresh(RESULTS / "6_final.v")
     violations = route_violations()
     print(f"route_violations = {violations}")
 

@@ -8,7 +8,7 @@ read_spef $::env(FLOW_SPEF)
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 
-# Set the 5% derate again in case the SDC loses it
+# Hold the 5% derate whatever the SDC sets
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

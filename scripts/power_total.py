@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 REPORT = Path("build/flow/power_typical.rpt")
+SOURCES = [Path("rtl/cal.sv"), Path("flow/config.mk"), Path("flow/cal.sdc"), Path("flow/activity.sv")]
 NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 
 
@@ -24,6 +25,9 @@ def transistor_mw(log):
 def logic_mw(report):
     if not report.is_file():
         fail(f"{report} is missing; run make flow")
+    stale = [str(source) for source in SOURCES if source.stat().st_mtime > report.stat().st_mtime]
+    if stale:
+        fail(f"{report} is older than {', '.join(stale)}; run make flow")
     text = report.read_text()
 
     # Take the total only when every pin carries the search's toggles
