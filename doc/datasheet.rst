@@ -153,8 +153,10 @@ Estimates and what is not met
 - ENC is an estimate from ngspice's .noise analysis of the front end, which is not clocked. It
   includes the thermal noise of the res_xhigh_po bodies, which the kit's behavioural resistor
   leaves out, through parallel noise currents.
-- The logic's power comes from the OpenROAD flow's report at the calibration's activity and is added
-  to the transistors' figure in the power row.
+- The logic's power comes from OpenSTA on the routed netlist at the typical Liberty (tt, 1.8 V,
+  25 C), with the toggles of a simulation of the search itself from reset release to cal_done, and
+  is added to the transistors' figure in the power row. The idle logic after cal_done draws less, so
+  the sum is an upper bound.
 - The write loop's phase margin towards zero charging current (pd_write_margin) is not met: 18 to
   20 deg against 45 deg at 3 nA, with 43 deg at 0.1 uA and at least 50 deg from 0.3 uA up. The loop has
   no gain at zero net charging current, and the held-peak rows, which depend on it, are met. Three
@@ -185,6 +187,11 @@ Typical curves
 
    Drawn analog core of the peak detector: common-centroid input pair with dummies, 1.2 pF hold
    capacitor, guard rings (26,763 um²).
+
+.. figure:: flow_cal.png
+
+   Calibration logic routed by the stock OpenROAD flow on sky130_fd_sc_hd (55.5 x 55.5 um die, 30%
+   utilisation), timed at the slow and fast corners with a 5% derate.
 
 Using it
 --------
