@@ -15,7 +15,7 @@ all: deps gmid logic channel
 
 deps:
 	@bash scripts/install.sh
-	@$(PYTHON) -c "import numpy, pytest, gdstk"
+	@$(PYTHON) -c "import numpy, numba, pytest, gdstk"
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }

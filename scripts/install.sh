@@ -2,7 +2,7 @@
 # Install the packages the project needs
 set -euo pipefail
 
-packages=(make rsync python3-numpy python3-pytest python3-pip)
+packages=(make rsync python3-numpy python3-pytest python3-pip python3-matplotlib)
 python=${PYTHON:-/usr/bin/python3}
 
 # Find what is missing
@@ -33,5 +33,12 @@ if "$python" -c "import gdstk" 2>/dev/null; then
 else
     echo "install: installing gdstk 1.0.2 from PyPI"
     "$python" -m pip install -q --break-system-packages gdstk==1.0.2
+fi
+# Install numba for the model, built against Debian's numpy 2.2
+if "$python" -c "import numba" 2>/dev/null; then
+    echo "install: numba is present"
+else
+    echo "install: installing numba 0.61.2 from PyPI"
+    "$python" -m pip install -q --break-system-packages numba==0.61.2
 fi
 echo "install: done"

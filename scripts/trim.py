@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim search of the discriminator on DC trip points from ngspice"""
+"""Trim search of the discriminator on DC trip points from ngspice, run through the model"""
 import argparse
 import os
 import sys
@@ -7,10 +7,10 @@ from pathlib import Path
 
 from spicerun import MeasurementError, figures, run
 
-BITS = 5
-MID_CODE = 1 << (BITS - 1)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.trim import BITS, LIMIT_FC, MID_CODE, evaluate, search, trip_at  # noqa: E402,F401
+
 FIGURES = ["trip_mv", "half_mv"] + [f"step{bit}_mv" for bit in range(BITS - 1, -1, -1)]
-LIMIT_FC = 0.01
 
 
 def deck_text(header, netlist, vdd):
@@ -94,45 +94,6 @@ def parse(text):
     return figures(text, FIGURES)
 
 
-def trip_at(code, trip_mid, steps):
-    """Calibration trip point at any code, from the trip at 10000 and the bit steps."""
-    trip = trip_mid
-    for bit in range(BITS):
-        trip += (((code >> bit) & 1) - ((MID_CODE >> bit) & 1)) * steps[bit]
-    return trip
-
-
-def search(trip_mid, steps, keep_when_high=True):
-    """Successive approximation of the logic: set each bit from the MSB, keep it while flag is high.
-
-    At the baseline the comparator input difference is zero, so flag is high when the trip point is below zero.
-    """
-    code = MID_CODE
-    for bit in range(BITS - 1, -1, -1):
-        code |= 1 << bit
-        flag = trip_at(code, trip_mid, steps) < 0
-        if flag != keep_when_high:
-            code &= ~(1 << bit)
-    return code
-
-
-def evaluate(values, gain_mv_per_fc):
-    """Code, offsets and residual of one sample."""
-    steps = [values[f"step{bit}_mv"] for bit in range(BITS)]
-    code = search(values["trip_mv"], steps)
-    before = values["trip_mv"] + values["half_mv"]
-    after = trip_at(code, values["trip_mv"], steps) + values["half_mv"]
-    residual = abs(after) / gain_mv_per_fc
-    return {
-        "code": code,
-        "offset_signed_mv": before,
-        "offset_before_mv": abs(before),
-        "offset_after_mv": abs(after),
-        "residual_fc": residual,
-        "trim_pass": int(residual <= LIMIT_FC),
-    }
-
-
 def environment(names):
     """The named SIGNOFF_* variables, or MeasurementError naming those that are missing."""
     missing = [name for name in names if not os.environ.get(name)]
@@ -161,6 +122,8 @@ def main():
     result = evaluate(values, args.gain)
     steps = ", ".join(f"{values[name]:.4f}" for name in FIGURES[2:])
     print(f"trim: steps {steps} mV, code {result['code']:05b}, gain {args.gain:g} mV/fC", flush=True)
+    for name in FIGURES:
+        print(f"{name} = {values[name]:.6g}")
     print(f"untrimmed_trip_mv = {values['trip_mv'] + values['half_mv']:.5g}")
     print(f"lsb_mv = {values['step0_mv']:.5g}")
     print(f"trim_code = {result['code']}")

@@ -1,0 +1,1 @@
+"""locus-peak channel model"""

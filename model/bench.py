@@ -1,0 +1,352 @@
+"""Model bench: held gain of the model against the transistor chain"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import channel, measure, rawfile
+from scripts.spicerun import MeasurementError, figures, run
+
+CHARGES_FC = (0.5, 1.5)
+EVENT_US = (3.0, 11.0)
+READ_US = (6.5, 14.5)
+READ_WIDTH_US = 1.0
+STOP_US = READ_US[-1] + READ_WIDTH_US
+SHAPER_PORTS = ["vcsa", "vcsa_ref", "vcsa_ref2", "vgf", "blh", "vsh", "vbl", "vbn", "vbp", "vdd", "vss"]
+CSA_PORTS = ["in", "vcsa", "vgf", "vbn", "vbp", "rst", "vdd", "vss"]
+SHAPER_NODES = ["s1", "mid", "plus", "minus"]
+CLAMPED = ["iref", "vbn", "xbias.nbias", "xcsa.delayhalf", "xcsa.delayed", "xcsa.xamp.refsrc",
+           "xcsa.xamp.refgate", "xcsa.xamp.loadgate", "xcsa.xamp.casbias", "xcsa.xamp.casgate",
+           "rst", "xcsa.shortgate", "blh", "xshaper.s1", "vcsa_ref", "vcsa_ref2", "xshaper.mid",
+           "xshaper.plus", "vbl", "xshaper.minus", "vsh", "in", "vcsa"]
+FREQUENCY = 1e3
+LOOP_GAIN_BAND = (30e3, 65e3)
+SECTION_BAND = (30e3, 2e6)
+
+
+def subcircuit(netlist, name):
+    """Element lines of one subcircuit as (name, nodes, model, parameters), continuation lines joined."""
+    text = re.sub(r"\n\+", " ", netlist)
+    match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise MeasurementError(f"the netlist has no subcircuit {name}")
+    ports = match.group(1).split()
+    elements = []
+    for line in match.group(2).split("\n"):
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*") or line.startswith("."):
+            continue
+        fields = line.split()
+        plain = [field for field in fields if "=" not in field]
+        parameters = dict(field.split("=", 1) for field in fields if "=" in field)
+        elements.append((plain[0].lower(), plain[1:-1], plain[-1].lower(), parameters))
+    return ports, elements
+
+
+def chain_deck(header, netlist, vdd):
+    """Front end, discriminator and peak detector from their operating point, two charges held and read."""
+    high = f"{vdd:.6g}"
+    lines = [
+        "* model bench, transistor chain",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"vdd vdd 0 {high}",
+        "iref 0 iref 1u",
+        "rref iref 0 10meg",
+        "",
+        "* threshold of 40 nA, plus the 85 nA that the 10 MOhm draws at VBL",
+        "ithr 0 ithr 125n",
+        "rthr ithr 0 10meg",
+        "",
+        "* sensor and the two charges",
+        "csensor in 0 200f",
+        "ileak 0 in 1p",
+    ]
+    points = ["0 0"]
+    for charge, start in zip(CHARGES_FC, EVENT_US):
+        current = charge * 1e-15 / 10e-9
+        points += [f"{start}u 0", f"{start + 0.001}u {current:.6g}", f"{start + 0.01}u {current:.6g}",
+                   f"{start + 0.011}u 0"]
+    lines += [f"iq 0 in dc 0 ac 1 pwl({' '.join(points)})", ""]
+
+    # digital inputs
+    reads = ["0 0"]
+    for start in READ_US:
+        reads += [f"{start}u 0", f"{start + 0.001}u {high}", f"{start + READ_WIDTH_US}u {high}",
+                  f"{start + READ_WIDTH_US + 0.001}u 0"]
+    lines += [
+        "* front end from its operating point with rst low, the detector cleared by its own rst pulse",
+        "vrst rst_source 0 0",
+        "rrst rst_source rst 50",
+        f"vpdrst pd_rst_source 0 pulse(0 {high} 0 1n 1n 1u 100u)",
+        "rpdrst pd_rst_source pd_rst 50",
+        f"vcal cal_source 0 pulse(0 {high} 1.5u 1n 1n 100u 200u)",
+        "rcal cal_source cal_done 50",
+        f"vread read_source 0 pwl({' '.join(reads)})",
+        "rread read_source read 50",
+        f"vt4 trim4_source 0 {high}",
+        "rt4 trim4_source trim4 50",
+    ]
+    for bit in range(4):
+        lines += [f"vt{bit} trim{bit}_source 0 0", f"rt{bit} trim{bit}_source trim{bit} 50"]
+    lines += [
+        "",
+        "* blocks as the channel connects them",
+        "xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf vdd 0 bias",
+        "xcsa in vcsa vgf vbn vbp rst vdd 0 csa",
+        "xshaper vcsa vcsa_ref vcsa_ref2 vgf blh vsh vbl vbn vbp vdd 0 shaper",
+        "xblh vsh vbl blref rst blh vbn vbp vdd 0 blh",
+        "xdisc vsh vbl ithr trim4 trim3 trim2 trim1 trim0 cal_done flag vbn vbp vdd 0 disc",
+        "xpd vsh pdo pd_out pd_fb pd_cy pd_abvn pd_snk pd_trk pd_boost pd_ret pd_gsn pd_gsnb pd_con pd_conb"
+        " pd_gvs pd_fbon pd_fbonb pd_rden pd_rdenb vbn pd_vnl pd_vpl vdd 0 peakdet_core",
+        "xpdc flag cal_done read pd_rst pd_out pd_fb pd_cy pd_abvn pd_snk pd_trk pd_boost pd_ret pd_gsn"
+        " pd_gsnb pd_con pd_conb pd_gvs pd_fbon pd_fbonb pd_rden pd_rdenb pd_vnl pd_vpl vdd 0 peakdet_ctrl",
+        "cpdo pdo 0 1p",
+        "",
+        "* wire loads of the channel",
+        "cw_in in 0 30f",
+        "cw_vcsa vcsa 0 15f",
+        "cw_blh blh 0 10f",
+        "cw_vsh vsh 0 40f",
+        "cw_vbl vbl 0 60f",
+        "cw_flag flag 0 20f",
+        "cw_pdo pdo 0 20f",
+        "",
+        "* rail clamps and operating point guess, as in the noise bench",
+        ".model rail_clamp d is=1e-30 n=1 cjo=0",
+    ]
+    for node in CLAMPED:
+        label = node.replace(".", "_")
+        lines += [f"dhigh_{label} {node} vdd rail_clamp", f"dlow_{label} 0 {node} rail_clamp"]
+    lines += [
+        ".option gmin=1e-15 rshunt=1e14",
+        f".nodeset v(vcsa_ref)={vdd - 1:.6g} v(vcsa_ref2)={vdd - 1:.6g} v(in)={vdd - 1:.6g}"
+        f" v(vcsa)={vdd - 1:.6g} v(blh)={vdd - 1:.6g} v(xshaper.s1)={vdd - 1:.6g} v(xshaper.mid)={vdd - 1:.6g}",
+        f".nodeset v(xshaper.plus)={vdd - 0.95:.6g} v(xshaper.minus)={vdd - 0.95:.6g} v(vsh)=0.85 v(vbl)=0.85",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "",
+        "* print the operating point of the shaper's nodes",
+        "op",
+    ]
+    for node in ["in", "vcsa", "vcsa_ref", "vcsa_ref2", "vgf", "blh", "vsh", "vbl"]:
+        lines.append(f'echo "op_{node} = $&v({node})"')
+    for node in SHAPER_NODES:
+        lines.append(f'echo "op_{node} = $&v(xshaper.{node})"')
+    lines += [
+        "",
+        "* small-signal transfer of each stage in place",
+        "ac dec 20 1k 100meg",
+        "write chain_ac.raw v(vcsa) v(xshaper.s1) v(vsh)",
+        "",
+        "* run both events and their reads",
+        "save v(vsh) v(pdo) v(flag)",
+        f"tran 10n {STOP_US}u 0 20n",
+        "write chain.raw v(vsh) v(pdo) v(flag)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def top_node(node, ports, instance):
+    """The chain's name for a node of a cell instantiated with its ports on nodes of the same name."""
+    node = node.lower()
+    if node == "vss":
+        return "0"
+    if node in ports:
+        return node
+    return f"{instance}.{node}"
+
+
+def element_deck(header, elements, levels):
+    """Each passive of the gain path alone at its operating point, driven at one node in AC."""
+    lines = ["* model bench, element values at the operating point", f".include {header}", ""]
+    for name, nodes, model, parameters, mapped in elements:
+        terminals = []
+        for index, node in enumerate(mapped):
+            if node == "0":
+                terminals.append("0")
+                continue
+            terminal = f"{name}_{index}"
+            level = levels[node]
+            drive = " ac 1" if index == driven_terminal(model, mapped) else ""
+            lines.append(f"v{terminal} {terminal} 0 dc {level:.6g}{drive}")
+            terminals.append(terminal)
+        settings = " ".join(f"{key}={value}" for key, value in parameters.items())
+        lines.append(f"{name} {' '.join(terminals)} {model} {settings}")
+    lines += [".control", "set num_threads=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
+    for name, nodes, model, parameters, mapped in elements:
+        terminal = f"v{name}_{driven_terminal(model, mapped)}"
+        lines += [f"let g_{name} = real(i({terminal}))", f"let b_{name} = imag(i({terminal}))",
+                  f'echo "g_{name} = $&g_{name}"', f'echo "b_{name} = $&b_{name}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def driven_terminal(model, mapped):
+    """The terminal that carries the signal: a MOS capacitor's gate, otherwise the first terminal."""
+    if "fet" in model:
+        return 1
+    return 0
+
+
+GAIN_PATH = {
+    "csa": [r"xcf"],
+    "shaper": [r"xcz\d+", r"xc1[a-z]*", r"xr1", r"xr2[abc]", r"xr3[ab]", r"xc3", r"xca\d+", r"xcb"],
+}
+
+
+def gain_path(netlist):
+    """The passives of the gain path, each with its nodes mapped onto the chain's names."""
+    chosen = []
+    for cell, patterns in GAIN_PATH.items():
+        ports, elements = subcircuit(netlist, cell)
+        instance = f"x{cell}"
+        for name, nodes, model, parameters in elements:
+            if any(re.fullmatch(pattern, name) for pattern in patterns):
+                mapped = [top_node(node, ports, instance) for node in nodes]
+                chosen.append((name, nodes, model, parameters, mapped))
+    for pattern in sum(GAIN_PATH.values(), []):
+        if not any(re.fullmatch(pattern, entry[0]) for entry in chosen):
+            raise MeasurementError(f"no element of the gain path matches {pattern}")
+    return chosen
+
+
+def element_values(output, elements):
+    """Capacitance or resistance of each element from its AC admittance."""
+    names = [f"{kind}_{entry[0]}" for entry in elements for kind in ("g", "b")]
+    admittance = figures(output, names, limit=1.0)
+    values = {}
+    for name, nodes, model, parameters, mapped in elements:
+        if "res" in model:
+            conductance = abs(admittance[f"g_{name}"])
+            if conductance <= 0:
+                raise MeasurementError(f"{name} shows no conductance")
+            values[name] = 1 / conductance
+        else:
+            values[name] = abs(admittance[f"b_{name}"]) / (2 * np.pi * FREQUENCY)
+            if values[name] <= 0:
+                raise MeasurementError(f"{name} shows no capacitance")
+    return values
+
+
+def total(values, pattern):
+    """Sum of the element values whose names match pattern."""
+    return sum(value for name, value in values.items() if re.fullmatch(pattern, name))
+
+
+def model_gain(values, ac_path):
+    """The model's held gain, its shaper and its stage gains, from the element values and the stages' AC.
+
+    Each amplifier stage's closed-loop gain is its measured transfer over its ideal one between 30 and
+    65 kHz, and its own response is a second-order section fitted to that ratio up to 2 MHz: the
+    charge amplifier with stage 1 from the input current to s1, and stage 2 from s1 to vsh.
+    """
+    c1 = total(values, r"xc1[a-z]*")
+    cz = total(values, r"xcz\d+")
+    cf = values["xcf"]
+    plain = channel.Shaper(
+        tau_d=values["xr1"] * c1, r2a=values["xr2a"], c_mid=total(values, r"xca\d+"),
+        r2b=values["xr2b"], c_plus=values["xcb"], r3a=values["xr3a"], r2c=values["xr2c"],
+        r3b=values["xr3b"], c3=values["xc3"])
+
+    # compare each stage's transfer with its ideal one
+    table = rawfile.vectors(ac_path, "ac")
+    frequency = np.real(rawfile.vector(table, "frequency", ac_path))
+    s1 = rawfile.vector(table, "v(xshaper.s1)", ac_path)
+    vsh = rawfile.vector(table, "v(vsh)", ac_path)
+    omega = 2 * np.pi * frequency
+    ratios = [s1 / ((cz / cf) * values["xr1"] / (1 + 1j * omega * plain.tau_d)),
+              vsh / s1 / channel.stage2_transfer(plain, frequency)]
+    low = (frequency >= LOOP_GAIN_BAND[0]) & (frequency <= LOOP_GAIN_BAND[1])
+    band = (frequency >= SECTION_BAND[0]) & (frequency <= SECTION_BAND[1])
+    if np.count_nonzero(low) < 3 or np.count_nonzero(band) < 10:
+        raise MeasurementError("the AC sweep does not cover the bands of the stage fits")
+    gains = tuple(float(np.abs(ratio[low]).mean()) for ratio in ratios)
+    sections = tuple(channel.fit_section(frequency[band], ratio[band], gain) for ratio, gain in zip(ratios, gains))
+    shaper = channel.Shaper(**{**plain.__dict__, "sections": sections})
+    return channel.held_gain(cf, cz, c1, shaper, gains), shaper, gains, cz / c1
+
+
+def transistor_gain(path):
+    """Held gain of the chain from its raw file: the slope of the two read levels, and the shaper's own."""
+    table = rawfile.vectors(path, "transient")
+    time = rawfile.vector(table, "time", path)
+    vsh = rawfile.vector(table, "v(vsh)", path)
+    pdo = rawfile.vector(table, "v(pdo)", path)
+    held, peaks = [], []
+    for charge, start, read in zip(CHARGES_FC, EVENT_US, READ_US):
+        amplitude, _ = measure.pulse(time, vsh, start * 1e-6, (start + 3) * 1e-6)
+        baseline = measure.level(time, vsh, (start - 0.2) * 1e-6, start * 1e-6)
+        level = measure.level(time, pdo, (read + 0.6) * 1e-6, (read + 0.95) * 1e-6)
+        if abs(level - baseline - amplitude) > 0.05:
+            raise MeasurementError(f"the {charge} fC event was not held: pdo {level:.4f} V against a peak "
+                                   f"of {baseline + amplitude:.4f} V")
+        held.append(level)
+        peaks.append(amplitude)
+    span = CHARGES_FC[1] - CHARGES_FC[0]
+    return (held[1] - held[0]) / span * 1e3, (peaks[1] - peaks[0]) / span * 1e3
+
+
+def environment(names):
+    """The named SIGNOFF_* variables, or MeasurementError naming those that are missing."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError(f"{', '.join(missing)} must be set")
+    return [os.environ[name] for name in names]
+
+
+def main():
+    try:
+        header, netlist, folder, vdd = environment(
+            ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"])
+        folder = Path(folder)
+        vdd = float(vdd)
+        elements = gain_path(Path(netlist).read_text())
+
+        # run the chain, then measure the elements at its operating point
+        output = run(folder, "chain", chain_deck(header, netlist, vdd), "model")
+        levels = {"vdd": vdd}
+        names = ["in", "vcsa", "vcsa_ref", "vcsa_ref2", "vgf", "blh", "vsh", "vbl"]
+        found = figures(output, [f"op_{node}" for node in names + SHAPER_NODES], limit=vdd + 0.1)
+        levels.update({node: found[f"op_{node}"] for node in names})
+        levels.update({f"xshaper.{node}": found[f"op_{node}"] for node in SHAPER_NODES})
+        missing = sorted({node for entry in elements for node in entry[4] if node != "0" and node not in levels})
+        if missing:
+            raise MeasurementError(f"no operating point for {', '.join(missing)}")
+        output = run(folder, "elements", element_deck(header, elements, levels), "model")
+        values = element_values(output, elements)
+
+        # compare the model with the transistors
+        gain, shaper, gains, ratio = model_gain(values, folder / "chain_ac.raw")
+        measured, shaper_gain = transistor_gain(folder / "chain.raw")
+    except (MeasurementError, rawfile.RawFileError, measure.MeasurementError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    height, peaking = channel.peak(shaper)
+    taus = ", ".join(f"{tau * 1e6:.3f}" for tau in shaper.time_constants())
+    print(f"model: Cf {values['xcf'] * 1e15:.2f} fF, Cz/C1 {ratio:.4f}, R3/R2 {shaper.stage2_gain():.4f}, "
+          f"time constants {taus} us", flush=True)
+    print(f"model: stage gains {gains[0]:.4f} and {gains[1]:.4f} against ideal, sections "
+          + ", ".join(f"a1 {a1 * 1e9:.1f} ns a2 {a2 * 1e18:.0f} ns^2" for a1, a2 in shaper.sections), flush=True)
+    print(f"cf_ff = {values['xcf'] * 1e15:.5g}")
+    print(f"front_loop_gain = {gains[0]:.5g}")
+    print(f"stage2_loop_gain = {gains[1]:.5g}")
+    print(f"peak_factor = {channel.peak_factor(shaper):.5g}")
+    print(f"peaking_model_us = {peaking * 1e6:.5g}")
+    print(f"shaper_gain_transistors_mv_per_fc = {shaper_gain:.5g}")
+    print(f"gain_model_mv_per_fc = {gain:.5g}")
+    print(f"gain_transistors_mv_per_fc = {measured:.5g}")
+    print(f"gain_error_pct = {abs(gain - measured) / measured * 100:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,149 @@
+"""Channel equations"""
+from dataclasses import dataclass
+
+import numpy as np
+
+ELECTRON = 1.602176634e-19
+BOLTZMANN = 1.380649e-23
+MV_PER_FC = 1e-12
+
+
+@dataclass(frozen=True)
+class Shaper:
+    """Element values of the shaper behind stage 1, in ohms and farads.
+
+    tau_d is R1 C1. The signal arm is R2a, the MOS capacitance at mid, R2b and the MOS capacitance
+    at plus, with R3a from plus to VBL. The reference arm is R2c, and R3b with C3 across it closes
+    stage 2 around its amplifier. sections lists each amplifier stage's own response as (a1, a2) of
+    1 / (1 + a1 s + a2 s^2), from the stage's measured transfer against its ideal one.
+    """
+    tau_d: float
+    r2a: float
+    c_mid: float
+    r2b: float
+    c_plus: float
+    r3a: float
+    r2c: float
+    r3b: float
+    c3: float
+    sections: tuple = ()
+
+    def stage2_gain(self):
+        """Stage 2's DC gain, R3/R2 when the two arms match."""
+        return self.r3a / (self.r2a + self.r2b + self.r3a) * (1 + self.r3b / self.r2c)
+
+    def time_constants(self):
+        """tau_d, the two integrator time constants as drawn (R2a Cmid, R2b Cplus) and R3b C3."""
+        return self.tau_d, self.r2a * self.c_mid, self.r2b * self.c_plus, self.r3b * self.c3
+
+
+def _system(shaper):
+    """State matrix, start vector and output row of stage 1's decay through stage 2.
+
+    The states are stage 1's output, two for each amplifier section, the voltages at mid and plus,
+    and the voltage across R3b.
+    """
+    s = shaper
+    size = 4 + 2 * len(s.sections)
+    matrix = np.zeros((size, size))
+    matrix[0, 0] = -1 / s.tau_d
+
+    # amplifier sections in cascade after stage 1's output
+    source = 0
+    for index, (a1, a2) in enumerate(s.sections):
+        value, slope = 1 + 2 * index, 2 + 2 * index
+        if a2 > 0:
+            matrix[value, slope] = 1
+            matrix[slope, source] = 1 / a2
+            matrix[slope, value] = -1 / a2
+            matrix[slope, slope] = -a1 / a2
+        else:
+            matrix[value, source] = 1 / a1
+            matrix[value, value] = -1 / a1
+            matrix[slope, slope] = -1 / a1
+        source = value
+
+    # RC ladder and stage 2
+    mid, plus, across = size - 3, size - 2, size - 1
+    matrix[mid, source] = 1 / (s.r2a * s.c_mid)
+    matrix[mid, mid] = -(1 / s.r2a + 1 / s.r2b) / s.c_mid
+    matrix[mid, plus] = 1 / (s.r2b * s.c_mid)
+    matrix[plus, mid] = 1 / (s.r2b * s.c_plus)
+    matrix[plus, plus] = -(1 / s.r2b + 1 / s.r3a) / s.c_plus
+    matrix[across, plus] = 1 / (s.r2c * s.c3)
+    matrix[across, across] = -1 / (s.r3b * s.c3)
+    start = np.zeros(size)
+    start[0] = 1
+    output = np.zeros(size)
+    output[plus] = output[across] = 1
+    return matrix, start, output
+
+
+def impulse_response(shaper, time):
+    """Shaper output for a unit step at stage 1's output decaying with tau_d, at the given times.
+
+    The amplifiers add only the sections given. Their slewing, stage 1's pole-zero residue and the
+    baseline holder's feedback are left out.
+    """
+    matrix, start, output = _system(shaper)
+    values, vectors = np.linalg.eig(matrix)
+    weights = np.linalg.solve(vectors, start)
+    time = np.asarray(time, dtype=float)
+    modes = np.exp(np.outer(time, values))
+    return np.real(modes @ (weights * (output @ vectors)))
+
+
+def peak(shaper):
+    """Peak of impulse_response and its time, found numerically on a fine grid and refined."""
+    span = 12 * max(shaper.time_constants())
+    grid = np.linspace(0, span, 6001)
+    response = impulse_response(shaper, grid)
+    index = int(np.argmax(response))
+    low, high = grid[max(index - 1, 0)], grid[min(index + 1, grid.size - 1)]
+
+    # golden-section search around the best grid point
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if impulse_response(shaper, [left])[0] > impulse_response(shaper, [right])[0]:
+            high = right
+        else:
+            low = left
+    time = (low + high) / 2
+    return float(impulse_response(shaper, [time])[0]), float(time)
+
+
+def peak_factor(shaper):
+    """Peak of the shaper's response over its DC gain, 0.271 for an ideal CR-RC2 of equal constants."""
+    return peak(shaper)[0] / shaper.stage2_gain()
+
+
+def held_gain(cf, cz, c1, shaper, loop_gains=(1.0, 1.0)):
+    """Held-peak gain in mV/fC: (1/Cf)(Cz/C1)(R3/R2) times the peak factor of the real time constants.
+
+    loop_gains are the front end's (charge amplifier and stage 1) and stage 2's closed-loop gains
+    against their ideal ones. The compression of large pulses, the pole-zero residue and the peak
+    detector's own gain error are left out.
+    """
+    return ((1 / cf) * (cz / c1) * loop_gains[0] * loop_gains[1] * shaper.stage2_gain()
+            * peak_factor(shaper) * MV_PER_FC)
+
+
+def stage2_transfer(shaper, frequency):
+    """Ideal transfer of stage 2 from stage 1's output to the shaper output, amplifiers ideal."""
+    plain = Shaper(**{**shaper.__dict__, "sections": ()})
+    matrix, start, output = _system(plain)
+    inner, feed, row = matrix[1:, 1:], matrix[1:, 0], output[1:]
+    identity = np.eye(inner.shape[0])
+    return np.array([row @ np.linalg.solve(2j * np.pi * f * identity - inner, feed)
+                     for f in np.asarray(frequency, dtype=float)])
+
+
+def fit_section(frequency, ratio, gain):
+    """a1 and a2 of gain / (1 + a1 s + a2 s^2) fitted to a stage's measured over ideal transfer ratio."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    inverse = gain / np.asarray(ratio, dtype=complex)
+    (a2,), *_ = np.linalg.lstsq((-omega ** 2)[:, None], inverse.real - 1, rcond=None)
+    (a1,), *_ = np.linalg.lstsq(omega[:, None], inverse.imag, rcond=None)
+    return float(a1), float(a2)
