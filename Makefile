@@ -9,7 +9,7 @@ CROSSED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold,ss_rc_low,ff_rc_high,tt_rc_h
 CROSSED_BENCHES := bias_kick loop_vbl loop_csa noise tail loop_shaper1 loop_shaper2 blh_mode loop_blh \
 	disc_dc disc_tran loop_pd pd_write pd_alone
 
-.PHONY: all deps gmid logic channel layout layout-picture check tests crossed clean
+.PHONY: all deps gmid logic channel layout layout-picture check tests crossed yield spectrum clean
 
 all: deps gmid logic channel
 
@@ -60,6 +60,15 @@ check: deps gmid logic layout
 crossed: deps gmid logic layout
 	$(SIGNOFF) sim bench/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 4 --out build/crossed
 	@echo "crossed: table in build/crossed/spec/table.md, figures in build/crossed/spec/values.csv"
+
+# Model records, outside CI: results in doc/, failures too
+yield: deps gmid
+	rm -rf build/yield
+	$(PYTHON) -m model.calibration
+
+spectrum: deps gmid logic layout
+	rm -rf build/spectrum
+	$(PYTHON) -m model.spectrum
 
 clean:
 	rm -rf build

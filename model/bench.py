@@ -276,12 +276,13 @@ def model_gain(values, ac_path):
 
 
 def transistor_gain(path):
-    """Held gain of the chain from its raw file: the slope of the two read levels, and the shaper's own."""
+    """Held gain of the chain from its raw file (the slope of the two read levels), the shaper's own, and
+    the held level against the baseline and shaper peak of each event in mV."""
     table = rawfile.vectors(path, "transient")
     time = rawfile.vector(table, "time", path)
     vsh = rawfile.vector(table, "v(vsh)", path)
     pdo = rawfile.vector(table, "v(pdo)", path)
-    held, peaks = [], []
+    held, peaks, errors = [], [], []
     for charge, start, read in zip(CHARGES_FC, EVENT_US, READ_US):
         amplitude, _ = measure.pulse(time, vsh, start * 1e-6, (start + 3) * 1e-6)
         baseline = measure.level(time, vsh, (start - 0.2) * 1e-6, start * 1e-6)
@@ -291,8 +292,9 @@ def transistor_gain(path):
                                    f"of {baseline + amplitude:.4f} V")
         held.append(level)
         peaks.append(amplitude)
+        errors.append((level - baseline - amplitude) * 1e3)
     span = CHARGES_FC[1] - CHARGES_FC[0]
-    return (held[1] - held[0]) / span * 1e3, (peaks[1] - peaks[0]) / span * 1e3
+    return (held[1] - held[0]) / span * 1e3, (peaks[1] - peaks[0]) / span * 1e3, errors
 
 
 def environment(names):
@@ -326,7 +328,7 @@ def main():
 
         # compare the model with the transistors
         gain, shaper, gains, ratio = model_gain(values, folder / "chain_ac.raw")
-        measured, shaper_gain = transistor_gain(folder / "chain.raw")
+        measured, shaper_gain, held_errors = transistor_gain(folder / "chain.raw")
     except (MeasurementError, rawfile.RawFileError, measure.MeasurementError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -342,6 +344,8 @@ def main():
     print(f"peak_factor = {channel.peak_factor(shaper):.5g}")
     print(f"peaking_model_us = {peaking * 1e6:.5g}")
     print(f"shaper_gain_transistors_mv_per_fc = {shaper_gain:.5g}")
+    for charge, error in zip(CHARGES_FC, held_errors):
+        print(f"held_error_{str(charge).replace('.', 'p')}fc_mv = {error:.4g}")
     print(f"gain_model_mv_per_fc = {gain:.5g}")
     print(f"gain_transistors_mv_per_fc = {measured:.5g}")
     print(f"gain_error_pct = {abs(gain - measured) / measured * 100:.4g}")

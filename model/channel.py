@@ -147,3 +147,61 @@ def fit_section(frequency, ratio, gain):
     (a2,), *_ = np.linalg.lstsq((-omega ** 2)[:, None], inverse.real - 1, rcond=None)
     (a1,), *_ = np.linalg.lstsq(omega[:, None], inverse.imag, rcond=None)
     return float(a1), float(a2)
+
+
+def transfer(shaper, frequency):
+    """Fourier transform of the response to one coulomb, normalised so that its peak is one coulomb."""
+    matrix, start, output = _system(shaper)
+    height, _ = peak(shaper)
+    identity = np.eye(matrix.shape[0])
+    return np.array([output @ np.linalg.solve(2j * np.pi * f * identity - matrix, start)
+                     for f in np.asarray(frequency, dtype=float)]) / height
+
+
+def enc(shaper, capacitance, white, flicker, parallel):
+    """Equivalent noise charge in electrons rms at the shaper's peak.
+
+    white is the input device's series white noise in V^2/Hz, flicker its 1/f coefficient in V^2
+    (density flicker / f), parallel the current noise at the input in A^2/Hz, and capacitance the
+    total at the input. The integrals run over 0.1 Hz to 10 GHz of the shaper's own transfer. The
+    noise of stage 1 and later, the baseline holder's loop and the charge amplifier's bandwidth are
+    left out, and temperature enters only through the coefficients.
+    """
+    frequency = np.logspace(-1, 10, 2201)
+    response = np.abs(transfer(shaper, frequency)) ** 2
+    omega = 2 * np.pi * frequency
+    density = (white + flicker / frequency) * (omega * capacitance) ** 2 + parallel
+    variance = np.trapezoid(density * response * frequency, np.log(frequency))
+    return float(np.sqrt(variance) / ELECTRON)
+
+
+def series_white(gm, temperature, gamma=2 / 3):
+    """Series white noise of the input device, 4 k T gamma / gm, in V^2/Hz."""
+    return 4 * BOLTZMANN * temperature * gamma / gm
+
+
+def parallel_noise(leakage, feedback_resistance, temperature):
+    """Parallel current noise at the input: the leakage's shot noise and the reset's 4kT/R, in A^2/Hz."""
+    return 2 * ELECTRON * leakage + 4 * BOLTZMANN * temperature / feedback_resistance
+
+
+def held_peak_error(amplitude, curvature, acceleration, filter_tau, read_residual):
+    """Held value minus the shaper's peak, in the amplitude's unit.
+
+    curvature is the pulse's second derivative at its peak per unit amplitude (1/s^2). The write
+    loop, a double integrator with the acceleration constant given (1/s^2), runs ahead of its input
+    by the curvature over that constant, and the input filter of time constant filter_tau lowers the
+    peak it sees by half the curvature times tau squared. read_residual is the read buffer's offset
+    left after the two phases cancel. The phase latch's charge, the hold drop before the latch and
+    any droop are left out.
+    """
+    return amplitude * curvature * (1 / acceleration - filter_tau ** 2 / 2) + read_residual
+
+
+def droop(leakage, hold_capacitance, time):
+    """Voltage lost on Chold after time seconds: leakage times time over Chold.
+
+    The leakage is taken as constant, so its dependence on the held level and on the buffer's
+    guard voltage is left out.
+    """
+    return leakage * time / hold_capacitance

@@ -114,4 +114,6 @@ def wilson(passed, total, z=1.959964):
     denominator = 1 + z * z / total
     centre = (share + z * z / (2 * total)) / denominator
     half = z * np.sqrt(share * (1 - share) / total + z * z / (4 * total * total)) / denominator
-    return max(0.0, centre - half), min(1.0, centre + half)
+    low = 0.0 if passed == 0 else max(0.0, centre - half)
+    high = 1.0 if passed == total else min(1.0, centre + half)
+    return low, high
