@@ -84,7 +84,8 @@ def main():
     from matplotlib import pyplot
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=80)
     axes.step(centres / 1e3, counts, where="mid", color="black", linewidth=0.8)
-    axes.plot(centres / 1e3, counts.max() * np.exp(-0.5 * ((centres - centre) / sigma) ** 2), color="tab:red",
+    height = counts.sum() * BIN_EV / (sigma * np.sqrt(2 * np.pi))
+    axes.plot(centres / 1e3, height * np.exp(-0.5 * ((centres - centre) / sigma) ** 2), color="tab:red",
               linewidth=0.8)
     axes.set_xlabel("energy (keV)")
     axes.set_ylabel(f"events per {BIN_EV:g} eV")
