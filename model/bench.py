@@ -29,7 +29,8 @@ SECTION_BAND = (30e3, 2e6)
 def subcircuit(netlist, name):
     """Element lines of one subcircuit as (name, nodes, model, parameters), continuation lines joined."""
     text = re.sub(r"\n\+", " ", netlist)
-    match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text,
+                      flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise MeasurementError(f"the netlist has no subcircuit {name}")
     ports = match.group(1).split()
@@ -220,21 +221,22 @@ def gain_path(netlist):
 
 
 def element_values(output, elements):
-    """Capacitance or resistance of each element from its AC admittance."""
+    """Capacitance or resistance of each element from its AC admittance, and each resistor's end capacitance."""
     names = [f"{kind}_{entry[0]}" for entry in elements for kind in ("g", "b")]
     admittance = figures(output, names, limit=1.0)
-    values = {}
+    values, ends = {}, {}
     for name, nodes, model, parameters, mapped in elements:
         if "res" in model:
             conductance = abs(admittance[f"g_{name}"])
             if conductance <= 0:
                 raise MeasurementError(f"{name} shows no conductance")
             values[name] = 1 / conductance
+            ends[name] = abs(admittance[f"b_{name}"]) / (2 * np.pi * FREQUENCY)
         else:
             values[name] = abs(admittance[f"b_{name}"]) / (2 * np.pi * FREQUENCY)
             if values[name] <= 0:
                 raise MeasurementError(f"{name} shows no capacitance")
-    return values
+    return values, ends
 
 
 def total(values, pattern):
@@ -242,20 +244,24 @@ def total(values, pattern):
     return sum(value for name, value in values.items() if re.fullmatch(pattern, name))
 
 
-def model_gain(values, ac_path):
+def model_gain(values, ends, ac_path):
     """The model's held gain, its shaper and its stage gains, from the element values and the stages' AC.
 
-    Each amplifier stage's closed-loop gain is its measured transfer over its ideal one between 30 and
-    65 kHz, and its own response is a second-order section fitted to that ratio up to 2 MHz: the
-    charge amplifier with stage 1 from the input current to s1, and stage 2 from s1 to vsh.
+    The poly resistors' own capacitance, measured at one end with the other held, loads the ladder's
+    nodes and stage 2's inverting input. Each amplifier stage's closed-loop gain is its measured
+    transfer over its ideal one between 30 and 65 kHz, and its own response is a second-order
+    section fitted to that ratio up to 2 MHz. The two stages are the charge amplifier with stage 1,
+    from the input current to s1, and stage 2, from s1 to vsh. The compression of large pulses and
+    the peak detector's error are left out.
     """
     c1 = total(values, r"xc1[a-z]*")
     cz = total(values, r"xcz\d+")
     cf = values["xcf"]
     plain = channel.Shaper(
-        tau_d=values["xr1"] * c1, r2a=values["xr2a"], c_mid=total(values, r"xca\d+"),
-        r2b=values["xr2b"], c_plus=values["xcb"], r3a=values["xr3a"], r2c=values["xr2c"],
-        r3b=values["xr3b"], c3=values["xc3"])
+        tau_d=values["xr1"] * c1, r2a=values["xr2a"],
+        c_mid=total(values, r"xca\d+") + ends["xr2a"] + ends["xr2b"], r2b=values["xr2b"],
+        c_plus=values["xcb"] + ends["xr2b"] + ends["xr3a"], r3a=values["xr3a"],
+        r2c=values["xr2c"], r3b=values["xr3b"], c3=values["xc3"], c_minus=ends["xr2c"] + ends["xr3b"])
 
     # compare each stage's transfer with its ideal one
     table = rawfile.vectors(ac_path, "ac")
@@ -324,10 +330,10 @@ def main():
         if missing:
             raise MeasurementError(f"no operating point for {', '.join(missing)}")
         output = run(folder, "elements", element_deck(header, elements, levels), "model")
-        values = element_values(output, elements)
+        values, ends = element_values(output, elements)
 
         # compare the model with the transistors
-        gain, shaper, gains, ratio = model_gain(values, folder / "chain_ac.raw")
+        gain, shaper, gains, ratio = model_gain(values, ends, folder / "chain_ac.raw")
         measured, shaper_gain, held_errors = transistor_gain(folder / "chain.raw")
     except (MeasurementError, rawfile.RawFileError, measure.MeasurementError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -19,7 +19,8 @@ NAMES = ["trip_mv", "half_mv"] + [f"step{bit}_mv" for bit in range(trim.BITS)]
 def main():
     folder = records.ROOT / "build" / "yield"
     head = [f"Calibration yield at {CORNER}, {DRAWS} draws, commit {records.commit()}",
-            f"Made by make yield from signoff sim of trim ({SAMPLES} mismatch samples) and noise at {CORNER}, schematic."]
+            f"Made by make yield from signoff sim of trim ({SAMPLES} mismatch samples) and noise at {CORNER}, "
+            "schematic."]
     try:
         # collect the mismatch samples of the DC benches
         runs = records.simulate("trim", CORNER, SAMPLES, folder / "trim")

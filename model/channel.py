@@ -14,7 +14,8 @@ class Shaper:
 
     tau_d is R1 C1. The signal arm is R2a, the MOS capacitance at mid, R2b and the MOS capacitance
     at plus, with R3a from plus to VBL. The reference arm is R2c, and R3b with C3 across it closes
-    stage 2 around its amplifier. sections lists each amplifier stage's own response as (a1, a2) of
+    stage 2 around its amplifier. c_minus is the capacitance at stage 2's inverting input. sections
+    lists each amplifier stage's own response as (a1, a2) of
     1 / (1 + a1 s + a2 s^2), from the stage's measured transfer against its ideal one.
     """
     tau_d: float
@@ -26,6 +27,7 @@ class Shaper:
     r2c: float
     r3b: float
     c3: float
+    c_minus: float = 0.0
     sections: tuple = ()
 
     def stage2_gain(self):
@@ -72,6 +74,9 @@ def _system(shaper):
     matrix[plus, plus] = -(1 / s.r2b + 1 / s.r3a) / s.c_plus
     matrix[across, plus] = 1 / (s.r2c * s.c3)
     matrix[across, across] = -1 / (s.r3b * s.c3)
+
+    # charge the inverting input's capacitance through C3, as the input follows plus
+    matrix[across] += s.c_minus / s.c3 * matrix[plus]
     start = np.zeros(size)
     start[0] = 1
     output = np.zeros(size)

@@ -310,3 +310,12 @@ def test_transistor_gain_from_chain(tmp_path):
 def test_transistor_gain_fails_when_nothing_held(tmp_path):
     with pytest.raises(MeasurementError, match="not held"):
         bench.transistor_gain(chain_raw(tmp_path / "chain.raw", held=False))
+
+
+# check stage 2's transfer at DC and the lift from its inverting input's capacitance
+def test_stage2_transfer_and_minus_capacitance():
+    plain = channel.Shaper(tau_d=0.3e-6, r2a=45e3, c_mid=8.6e-12, r2b=454e3, c_plus=0.9e-12, r3a=4.47e6,
+                           r2c=500e3, r3b=4.47e6, c3=25e-15)
+    loaded = channel.Shaper(**{**plain.__dict__, "c_minus": 80e-15})
+    assert abs(channel.stage2_transfer(plain, [10.0])[0]) == pytest.approx(plain.stage2_gain(), rel=1e-4)
+    assert abs(channel.stage2_transfer(loaded, [1e6])[0]) > abs(channel.stage2_transfer(plain, [1e6])[0])
