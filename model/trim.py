@@ -7,9 +7,14 @@ MID_CODE = 1 << (BITS - 1)
 LIMIT_FC = 0.01
 
 
-@numba.njit(cache=True)
 def trip_at(code, trip_mid, steps):
     """Calibration trip point at any code, from the trip at code 10000 and the five bit steps."""
+    return float(_trip_at(int(code), float(trip_mid), np.asarray(steps, dtype=float)))
+
+
+@numba.njit(cache=True)
+def _trip_at(code, trip_mid, steps):
+    """trip_at on an array of steps, for the compiled loops."""
     trip = trip_mid
     for bit in range(BITS):
         trip += (((code >> bit) & 1) - ((MID_CODE >> bit) & 1)) * steps[bit]
@@ -22,7 +27,7 @@ def _search(trip_mid, steps, noise):
     code = MID_CODE
     for bit in range(BITS - 1, -1, -1):
         code |= 1 << bit
-        if not trip_at(code, trip_mid, steps) - noise[bit] < 0:
+        if not _trip_at(code, trip_mid, steps) - noise[bit] < 0:
             code &= ~(1 << bit)
     return code
 
@@ -41,7 +46,7 @@ def search(trip_mid, steps, noise=None):
 
 def residual(trip_mid, half, steps, code):
     """Trip point in operation after trim: the trip at code plus the half-LSB cell that cal_done adds."""
-    return trip_at(code, float(trip_mid), np.asarray(steps, dtype=float)) + half
+    return trip_at(code, trip_mid, steps) + half
 
 
 def evaluate(values, gain_mv_per_fc):
@@ -67,7 +72,7 @@ def evaluate(values, gain_mv_per_fc):
 
 
 @numba.njit(cache=True)
-def _trim_draws(trips, halves, steps, noise_mv, gain, limit, seed):
+def _trim_draws(trips, halves, steps, noise_mv, gain, seed):
     """Residual in fC of each draw, searched with noise_mv rms at every decision."""
     np.random.seed(seed)
     count = trips.size
@@ -77,7 +82,7 @@ def _trim_draws(trips, halves, steps, noise_mv, gain, limit, seed):
         for bit in range(BITS):
             noise[bit] = noise_mv * np.random.standard_normal()
         code = _search(trips[draw], steps[draw], noise)
-        residuals[draw] = abs(trip_at(code, trips[draw], steps[draw]) + halves[draw]) / gain
+        residuals[draw] = abs(_trip_at(code, trips[draw], steps[draw]) + halves[draw]) / gain
     return residuals
 
 
@@ -102,7 +107,7 @@ def calibration_yield(drawn, gain_mv_per_fc, noise_mv, seed):
     """Share of draws whose trimmed threshold lies within LIMIT_FC of the input, and the residuals."""
     drawn = np.asarray(drawn, dtype=float)
     residuals = _trim_draws(drawn[:, 0].copy(), drawn[:, 1].copy(), np.ascontiguousarray(drawn[:, 2:]),
-                            float(noise_mv), float(gain_mv_per_fc), LIMIT_FC, int(seed))
+                            float(noise_mv), float(gain_mv_per_fc), int(seed))
     return float(np.mean(residuals <= LIMIT_FC)), residuals
 
 
