@@ -131,7 +131,7 @@ def test_draws_reject_bad_samples():
 
 # check the raw reader on the ASCII case
 def test_ascii_raw_reads_case():
-    table = rawfile.vectors(CASES / "pulse_ascii.raw")
+    table = rawfile.vectors(CASES / "pulse_ascii_raw.txt")
     assert list(table) == ["time", "v(vsh)", "v(pdo)"]
     assert table["time"][-1] == pytest.approx(2.5e-6)
     assert table["v(vsh)"][4] == pytest.approx(0.95)
@@ -153,14 +153,14 @@ def test_truncated_binary_raw_fails(tmp_path, cut):
 
 
 def test_truncated_ascii_raw_fails(tmp_path):
-    text = (CASES / "pulse_ascii.raw").read_text()
+    text = (CASES / "pulse_ascii_raw.txt").read_text()
     path = tmp_path / "cut.raw"
     path.write_text(text[:text.rindex(" 5\t")])
     with pytest.raises(rawfile.RawFileError, match="truncated"):
         rawfile.read(path)
 
 
-@pytest.mark.parametrize("name", ["pulse_garbled.raw", "missing.raw"])
+@pytest.mark.parametrize("name", ["pulse_garbled_raw.txt", "missing.raw"])
 def test_garbled_or_missing_raw_fails(name):
     with pytest.raises(rawfile.RawFileError, match=name):
         rawfile.read(CASES / name)
@@ -168,13 +168,13 @@ def test_garbled_or_missing_raw_fails(name):
 
 def test_raw_missing_header_field_fails(tmp_path):
     path = tmp_path / "bad.raw"
-    path.write_text((CASES / "pulse_ascii.raw").read_text().replace("No. Points: 6\n", ""))
+    path.write_text((CASES / "pulse_ascii_raw.txt").read_text().replace("No. Points: 6\n", ""))
     with pytest.raises(rawfile.RawFileError, match="no. points"):
         rawfile.read(path)
 
 
 def test_raw_vector_lookup_names_what_is_there():
-    table = rawfile.vectors(CASES / "pulse_ascii.raw")
+    table = rawfile.vectors(CASES / "pulse_ascii_raw.txt")
     with pytest.raises(rawfile.RawFileError, match="v\\(pdo\\)"):
         rawfile.vector(table, "v(out)")
 
