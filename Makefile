@@ -9,13 +9,13 @@ CROSSED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold,ss_rc_low,ff_rc_high,tt_rc_h
 CROSSED_BENCHES := bias_kick loop_vbl loop_csa noise tail loop_shaper1 loop_shaper2 blh_mode loop_blh \
 	disc_dc disc_tran loop_pd pd_write pd_alone
 
-.PHONY: all deps gmid logic logic-bench flow flow-picture channel layout layout-picture check tests crossed datasheet clean
+.PHONY: all deps gmid logic logic-bench flow flow-picture channel layout layout-picture check tests crossed datasheet yield spectrum clean
 
 all: deps gmid logic flow channel
 
 deps:
 	@bash scripts/install.sh
-	@$(PYTHON) -c "import numpy, pytest, gdstk, matplotlib"
+	@$(PYTHON) -c "import numpy, numba, pytest, gdstk, matplotlib"
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
 	@command -v verilator >/dev/null || { echo "verilator is missing"; exit 1; }
@@ -85,6 +85,15 @@ crossed: deps gmid logic layout
 # Datasheet tables and curves from the last make check
 datasheet: deps
 	$(PYTHON) scripts/datasheet.py
+
+# Model records, outside CI: results in doc/, failures too
+yield: deps gmid
+	rm -rf build/yield
+	$(PYTHON) -m model.calibration
+
+spectrum: deps gmid logic layout
+	rm -rf build/spectrum
+	$(PYTHON) -m model.spectrum
 
 clean:
 	rm -rf build

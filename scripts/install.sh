@@ -34,4 +34,11 @@ else
     echo "install: installing gdstk 1.0.2 from PyPI"
     "$python" -m pip install -q --break-system-packages gdstk==1.0.2
 fi
+# Install numba for the model, built against Debian's numpy 2.2
+if "$python" -c "import numba" 2>/dev/null; then
+    echo "install: numba is present"
+else
+    echo "install: installing numba 0.61.2 from PyPI"
+    "$python" -m pip install -q --break-system-packages numba==0.61.2
+fi
 echo "install: done"
