@@ -147,6 +147,44 @@ pending is not met, or not built, and is listed with its reason in ``signoff/pen
 
 .. include:: datasheet_results.rst
 
+The model
+---------
+
+``model/`` is a Python package (numpy, numba) that writes the channel as equations:
+
+- the held gain, (1/Cf)(Cz/C1)(R3/R2) times the peak factor of the shaper's real time constants
+  (tau_d = R1 C1, the two RC sections on MOS capacitors, R3 C3 and the capacitance at stage 2's
+  inverting input), with each amplifier's own response as a fitted second-order section;
+- ENC from the series white, 1/f and parallel noise coefficients;
+- the held-peak error from the write loop's overshoot against the pulse's curvature, plus the read
+  buffer's residual;
+- the droop, the hold node's leakage over Chold;
+- the trim residual from the untrimmed offset, the five DAC steps and the comparator's input noise.
+
+In CI the ``model`` bench reads the element values from the netlist, measures each stage's transfer
+and every passive of the gain path at its operating point, and compares the model's held gain with a
+short transient of the transistor chain (0.5 and 1.5 fC, held and read) at each corner: rows
+model_gain (within 3%) and model_gain_window (within the specification's gain window). The trim
+bench runs its search through the model. The model is linear: it leaves out the front end's
+compression of about 2% at 2 fC at tt, the BLH's response during a pulse, the detector's settling
+after the read, and every mismatch but that of the trim. Its ENC, droop and held-peak-error
+functions are not yet fed with coefficients fitted at each corner.
+
+``make yield`` draws 2,000 channels at ss_cold from the untrimmed offsets and DAC steps of the trim
+bench's 40 mismatch samples and runs the search through the model. ``make spectrum`` passes a 20 keV
+line in silicon (5,479 electrons, Fano factor 0.115) through the model's gain, the noise bench's ENC,
+the threshold and the chain's held-peak error. Their last results, with the commit that made them:
+
+.. include:: calibration_yield.txt
+   :literal:
+
+.. include:: spectrum.txt
+   :literal:
+
+The yield with noise takes the whole shaper output noise at ss_cold (2.2 mV rms) as noise at the
+comparator during the search, so it says how far a single decision per bit is from the limit when
+the search meets noise; the trim_yield row, as the specification asks, is mismatch only.
+
 Estimates and what is not met
 -----------------------------
 
@@ -182,6 +220,10 @@ Typical curves
 .. figure:: datasheet_enc.png
 
    ENC at the three corners (``noise`` bench, .noise estimate, schematic).
+
+.. figure:: spectrum.png
+
+   20 keV line through the channel at tt, 20,000 events (``make spectrum``, model).
 
 .. figure:: peakdet_core.png
 
