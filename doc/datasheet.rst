@@ -165,10 +165,11 @@ In CI the ``model`` bench reads the element values from the netlist, measures ea
 and every passive of the gain path at its operating point, and compares the model's held gain with a
 short transient of the transistor chain (0.5 and 1.5 fC, held and read) at each corner: rows
 model_gain (within 3%) and model_gain_window (within the specification's gain window). The trim
-bench runs its search through the model. The model is linear: it leaves out the front end's
-compression of about 2% at 2 fC at tt, the BLH's response during a pulse, the detector's settling
-after the read, and every mismatch but that of the trim. Its ENC, droop and held-peak-error
-functions are not yet fed with coefficients fitted at each corner.
+bench runs its search through the model. The model is linear. Its gain leaves out the compression
+of large pulses (about 2% from 0.5 to 1.5 fC at tt), the pole-zero residue, the baseline holder's
+feedback, the amplifiers' slewing and the peak detector's own gain error; its trim search leaves out
+the comparator's own noise and delay. Its ENC, droop and held-peak-error functions are not yet fed
+with coefficients fitted at each corner.
 
 ``make yield`` draws 2,000 channels at ss_cold from the untrimmed offsets and DAC steps of the trim
 bench's 40 mismatch samples and runs the search through the model. ``make spectrum`` passes a 20 keV
