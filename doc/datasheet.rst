@@ -168,7 +168,7 @@ model_gain (within 3%) and model_gain_window (within the specification's gain wi
 bench runs its search through the model. The model is linear. Its gain leaves out the compression
 of large pulses (about 2% from 0.5 to 1.5 fC at tt), the pole-zero residue, the baseline holder's
 feedback, the amplifiers' slewing and the peak detector's own gain error; its trim search leaves out
-the comparator's own noise and delay. Its ENC, droop and held-peak-error functions are not yet fed
+the logic's synchroniser and the comparator's hysteresis (off during the search). Its ENC, droop and held-peak-error functions are not yet fed
 with coefficients fitted at each corner.
 
 ``make yield`` draws 2,000 channels at ss_cold from the untrimmed offsets and DAC steps of the trim
