@@ -167,9 +167,9 @@ short transient of the transistor chain (0.5 and 1.5 fC, held and read) at each 
 model_gain (within 3%) and model_gain_window (within the specification's gain window). The trim
 bench runs its search through the model. The model is linear. Its gain leaves out the compression
 of large pulses (about 2% from 0.5 to 1.5 fC at tt), the pole-zero residue, the baseline holder's
-feedback, the amplifiers' slewing and the peak detector's own gain error; its trim search leaves out
-the logic's synchroniser and the comparator's hysteresis (off during the search). Its ENC, droop and held-peak-error functions are not yet fed
-with coefficients fitted at each corner.
+feedback, the amplifiers' slewing and the peak detector's own gain error. Its trim search leaves out
+the logic's synchroniser and the comparator's hysteresis, which is off during the search. Its ENC,
+droop and held-peak-error functions are not yet fed with coefficients fitted at each corner.
 
 ``make yield`` draws 2,000 channels at ss_cold from the untrimmed offsets and DAC steps of the trim
 bench's 40 mismatch samples and runs the search through the model. ``make spectrum`` passes a 20 keV
