@@ -19,6 +19,61 @@ Calibration logic never stepped
    comparator, and lists trim from bit 4 down, matching the order of the nodes in
    ``spice/channel.spice``.
 
+Logic bench and flow
+   These were met on the way to the logic's self-checking bench (``logic``), its flow (``flow``)
+   and the power row. They are failures of the benches' own code, in RTL simulation or on the
+   routed netlist, with no analog corner.
+
+Reset test read every sample as unknown
+   Symptom: the reset test counted 115,680 unknowns in 115,680 samples while trim read 10000 and
+   cal_done 0.
+   Cause: Icarus 13's ``$isunknown`` returns 1 for any concatenation, known or not.
+   Fix: one ``$isunknown`` per output.
+
+Icarus and Verilator ran different cases
+   Symptom: with the logic fault applied, Icarus counted 160 failures and Verilator 156.
+   Cause: the seeded draws were task arguments, and the two simulators evaluate arguments in
+   different orders, so the restarted cases got other offsets.
+   Fix: each draw is its own statement, and the bench prints a digest of its cases, which the bench
+   script compares between the two simulators.
+
+Slack read as zero
+   Symptom: the flow bench printed 0.0000 ns of slack at both corners.
+   Cause: OpenSTA's ``sta::worst_slack_cmd`` returns seconds.
+   Fix: the bench parses ``report_worst_slack``, with tests for sign and order.
+
+Logic power from nine pins
+   Symptom: OpenSTA annotated 9 of 308 pins from the search's VCD.
+   Cause: ``$dumpvars(1, dut)`` records the nets of the top level only.
+   Fix: ``$dumpvars(0, dut)`` annotates all 308, and the power script fails if any pin is left
+   unannotated.
+
+Model
+-----
+
+Model's gain with ideal amplifiers
+   Symptom: the model bench (schematic, PD core extracted, commit 6f5461f and the model's branch)
+   read 202.83 / 193.96 / 212.28 mV/fC against the transistor chain's 196.26 / 183.31 / 218.43 at
+   tt / ss_cold / ff_hot, 3.35 / 5.81 / 2.82% apart, and peaked 0.2 to 0.25 us early.
+   Cause: the stages' own dynamics. At tt the charge amplifier with stage 1 reads up to 1.135 times
+   its ideal transfer near 630 kHz, and stage 2's closed-loop gain is 0.985 with extra lag.
+   Fix: each stage's AC transfer, measured in place and divided by its ideal one, gives its
+   closed-loop gain and a second-order section fitted up to 2 MHz.
+
+Model without the resistors' capacitance
+   Symptom: with those sections the model was 3.92 / 4.26 / 2.08% from the chain (same bench).
+   Cause: the poly resistors' own capacitance was missing. At tt R3a puts 77 fF on plus (against
+   0.91 pF there), and R3b with R2c put 86 fF on stage 2's inverting input.
+   Fix: the resistors' end capacitances, measured in the bench's element run, load those nodes.
+   The error is then 2.33 / 1.04 / 2.81%.
+
+Model's margin at ff_hot
+   Symptom: 2.81% against the 3% of model_gain at ff_hot (same bench).
+   Cause: the chain's slope from 0.5 to 1.5 fC carries the front end's compression of large
+   pulses (the shaper's peak at tt reads 203.2 mV/fC at 0.5 fC and 199.0 at 1.5 fC), which the
+   linear model leaves out.
+   Fix: none yet.
+
 gm/ID tables
 ------------
 
