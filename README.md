@@ -105,21 +105,29 @@ logic_verilator, logic_reset and the five flow rows) have no figure yet. The who
 ## Using it
 
 You need the tools of this machine image: ngspice 45 with XSPICE and d_cosim, Icarus Verilog with
-its ngspice bridge, Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's
-sign-off tool. `make` installs the rest (numpy, pytest and gdstk 1.0.2 for the layout script) through
+its ngspice bridge, Verilator, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`, Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's
+sign-off tool. `make` installs the rest (numpy, numba, matplotlib, pytest and gdstk 1.0.2) through
 `scripts/install.sh`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | installs what is missing, builds the gm/ID tables and the logic, and runs the channel bench at tt through `signoff sim`, printing its figures |
+| `make` | installs what is missing, builds the gm/ID tables, the logic and its routed block, and runs the channel bench at tt through `signoff sim`, printing its figures |
 | `make layout` | draws the peak detector's analog core into `build/peakdet_core.gds` |
-| `make check` | runs `signoff run` on every configuration in `signoff/` (`channel.toml`, the whole channel on its schematics with the drawn core extracted, and `peakdet.toml`, the drawn core alone), prints each bench's time, then runs the project's own tests |
+| `make flow` | takes the calibration logic through the stock OpenROAD flow on sky130_fd_sc_hd into `build/flow` |
+| `make check` | runs `signoff run` on every configuration in `signoff/` (`channel.toml`, the whole channel on its schematics with the drawn core extracted, the model, the logic's bench and the flow's figures, and `peakdet.toml`, the drawn core alone), prints each bench's time, then runs the project's own tests |
+| `make datasheet` | rewrites the datasheet's results table and curves from the last `make check` |
+| `make yield` | the calibration yield of 2,000 draws at ss_cold through the model (`doc/calibration_yield.txt`) |
+| `make spectrum` | a 20 keV line through the model at tt (`doc/spectrum.txt`, `doc/spectrum.png`) |
+| `make logic-bench` | the logic's self-checking bench in Icarus and Verilator and its reset test, outside signoff |
 | `make crossed` | runs each block's shortest benches at the three corners of the specification and six crossed ones (`bench/crossed.toml`), outside CI |
-| `make layout-picture` | renders the drawn core to `doc/peakdet_core.png` |
+| `make layout-picture`, `make flow-picture` | render the drawn core and the routed logic to `doc/` |
 
 The layout of the repository follows the blocks: `spice/` holds one subcircuit a block and the top
-cell `channel.spice`, `bench/` the ngspice testbenches, `rtl/` the calibration logic, `scripts/`
-the gm/ID tables and the command benches, `tests/` their unit tests and planted faults, `layout/`
-the peak detector's gdstk script, `signoff/` the configurations with the locked limits and the
-pending list, and `doc/` the design review, the design notes and the layout picture.
+cell `channel.spice`, `bench/` the ngspice testbenches and the logic's SystemVerilog benches, `rtl/`
+the calibration logic, `flow/` its OpenROAD flow, `model/` the channel's Python model and its
+measurement code, `scripts/` the gm/ID tables, the command benches and the datasheet's script,
+`tests/` the unit tests, their inputs and the planted faults, `layout/` the peak detector's gdstk
+script, `signoff/` the configurations with the locked limits and the pending list, and `doc/` the
+datasheet, the design review, the design notes and the pictures.
