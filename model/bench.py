@@ -24,6 +24,13 @@ CLAMPED = ["iref", "vbn", "xbias.nbias", "xcsa.delayhalf", "xcsa.delayed", "xcsa
 FREQUENCY = 1e3
 LOOP_GAIN_BAND = (30e3, 65e3)
 SECTION_BAND = (30e3, 2e6)
+INPUT_DEVICE = "@m.xcsa.xamp.xm1.msky130_fd_pr__pfet_01v8"
+SENSOR_F = 200e-15
+INPUT_WIRE_F = 30e-15
+NOISE_BAND = (1e3, 2e6)
+CURVATURE_SPAN = 0.1e-6
+HOLD_LEVELS = (0.01, 0.1, 0.2, 0.3, 0.46)
+DROOP_TIME = 20e-6
 
 
 def subcircuit(netlist, name):
@@ -65,6 +72,8 @@ def chain_deck(header, netlist, vdd):
         "* sensor and the two charges",
         "csensor in 0 200f",
         "ileak 0 in 1p",
+        "rshot shot 0 1meg",
+        "bshot 0 in i = v(shot) * sqrt(2 * 1.602177e-19 * 1e-12 / (4 * 1.380649e-23 * (temper + 273.15) * 1e6))",
     ]
     points = ["0 0"]
     for charge, start in zip(CHARGES_FC, EVENT_US):
@@ -140,20 +149,135 @@ def chain_deck(header, netlist, vdd):
     for node in SHAPER_NODES:
         lines.append(f'echo "op_{node} = $&v(xshaper.{node})"')
     lines += [
+        f"let input_cgg = {INPUT_DEVICE}[cgg]",
+        f"let input_gm = {INPUT_DEVICE}[gm]",
+        'echo "op_input_cgg = $&input_cgg"',
+        'echo "op_input_gm = $&input_gm"',
         "",
         "* small-signal transfer of each stage in place",
         "ac dec 20 1k 100meg",
         "write chain_ac.raw v(vcsa) v(xshaper.s1) v(vsh)",
         "",
+        "* noise at the shaper output, referred to the input current",
+        "noise v(vsh) iq dec 20 1 100meg",
+        "setplot noise1",
+        "write chain_noise.raw inoise_spectrum onoise_spectrum",
+        "setplot noise2",
+        'echo "vsh_noise_v = $&onoise_total"',
+        "",
         "* run both events and their reads",
-        "save v(vsh) v(pdo) v(flag)",
+        "save v(vsh) v(pdo) v(flag) v(xpd.hold)",
         f"tran 10n {STOP_US}u 0 20n",
-        "write chain.raw v(vsh) v(pdo) v(flag)",
+        "write chain.raw v(vsh) v(pdo) v(flag) v(xpd.hold)",
         ".endc",
         ".end",
         "",
     ]
     return "\n".join(lines)
+
+
+HOLD_FIRST_US = 6.0
+HOLD_STEP_US = 3.0
+HOLD_SETTLE_US = 2.0
+
+
+def hold_times():
+    """End of each hold level's plateau in us; leakage is read over the last microsecond of each."""
+    return [HOLD_FIRST_US + HOLD_STEP_US * index for index in range(len(HOLD_LEVELS))]
+
+
+def hold_deck(header, netlist, vdd, baseline):
+    """Peak detector core and its control, a peak held, then Chold forced through each hold level."""
+    high = f"{vdd:.6g}"
+    first = baseline + HOLD_LEVELS[0]
+    ends = hold_times()
+    lines = [
+        "* model bench, peak detector in hold",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"vdd vdd 0 {high}",
+        "ibn vdd vbn 1u",
+        "rbn vdd vbn 10meg",
+        "xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "",
+        "* input above the first level while flag arms the write, then back to the baseline",
+        f"vsource vsource 0 pwl(0 {first + 0.02:.6g} 1.2u {first + 0.02:.6g} 1.3u {baseline:.6g})",
+        "rsource vsource vsh 2k",
+        "vrst rst_source 0 0",
+        "rrst rst_source pd_rst 50",
+        f"vcal cal_source 0 {high}",
+        "rcal cal_source cal_done 50",
+        f"vflag flag_source 0 pwl(0 0 1u 0 1.001u {high} 2u {high} 2.001u 0)",
+        "rflag flag_source flag 50",
+        "vread read_source 0 0",
+        "rread read_source read 50",
+        "",
+        "xpd vsh pdo pd_out pd_fb pd_cy pd_abvn pd_snk pd_trk pd_boost pd_ret pd_gsn pd_gsnb pd_con pd_conb"
+        " pd_gvs pd_fbon pd_fbonb pd_rden pd_rdenb vbn pd_vnl pd_vpl vdd 0 peakdet_core",
+        "xpdc flag cal_done read pd_rst pd_out pd_fb pd_cy pd_abvn pd_snk pd_trk pd_boost pd_ret pd_gsn"
+        " pd_gsnb pd_con pd_conb pd_gvs pd_fbon pd_fbonb pd_rden pd_rdenb pd_vnl pd_vpl vdd 0 peakdet_ctrl",
+        "cpdo pdo 0 1p",
+        "",
+    ]
+
+    # Chold forced through the levels, each step 0.2 us long
+    points = [f"0 {first:.6g}"]
+    for index in range(1, len(HOLD_LEVELS)):
+        start = ends[index - 1]
+        points += [f"{start}u {baseline + HOLD_LEVELS[index - 1]:.6g}",
+                   f"{start + 0.2:.6g}u {baseline + HOLD_LEVELS[index]:.6g}"]
+    lines += [
+        "* Chold forced through its levels once the phase latch holds",
+        f"vhold xpd.hold 0 pwl({' '.join(points)})",
+        "",
+        "* The leakage is a few picoamperes, so the current tolerance is set far below it.",
+        ".option gmin=1e-15 rshunt=1e14 abstol=1e-15",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save i(vhold) v(xpdc.pq) v(pd_con)",
+        f"tran 10n {ends[-1]}u 0 50n",
+    ]
+    for index, end in enumerate(ends):
+        lines += [f"meas tran hold_current_{index} avg i(vhold) from={end - 1}u to={end}u",
+                  f"meas tran hold_pq_{index} find v(xpdc.pq) at={end}u",
+                  f"meas tran hold_con_{index} find v(pd_con) at={end}u",
+                  f'echo "hold_current_{index}_a = $&hold_current_{index}"',
+                  f'echo "hold_pq_{index}_v = $&hold_pq_{index}"',
+                  f'echo "hold_con_{index}_v = $&hold_con_{index}"']
+        if index:
+            start = ends[index - 1]
+            lines += [f"meas tran hold_charge_{index} integ i(vhold) from={start - 0.05:.6g}u"
+                      f" to={start + HOLD_SETTLE_US:.6g}u",
+                      f'echo "hold_charge_{index}_c = $&hold_charge_{index}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def hold_leakage(output, vdd):
+    """Chold's capacitance in hold and the current it loses at each level, from the hold run's output.
+
+    A positive leakage discharges Chold. The capacitance is the charge that each step of the forced
+    level draws over the step, so it includes the guard nodes that the buffer drives in hold. The
+    first step is left out of it, because it crosses the trip point of the comparator that compares
+    Chold with the input, whose switching adds its own charge.
+    """
+    count = len(HOLD_LEVELS)
+    names = ([f"hold_current_{index}_a" for index in range(count)]
+             + [f"hold_pq_{index}_v" for index in range(count)]
+             + [f"hold_con_{index}_v" for index in range(count)]
+             + [f"hold_charge_{index}_c" for index in range(1, count)])
+    found = figures(output, names, limit=vdd + 0.1)
+    for index, level in enumerate(HOLD_LEVELS):
+        if found[f"hold_pq_{index}_v"] < vdd / 2 or found[f"hold_con_{index}_v"] > vdd / 2:
+            raise MeasurementError(f"the detector left its hold at {level * 1e3:.0f} mV above the baseline")
+    capacitances = [-found[f"hold_charge_{index}_c"] / (HOLD_LEVELS[index] - HOLD_LEVELS[index - 1])
+                    for index in range(2, count)]
+    if min(capacitances) <= 0:
+        raise MeasurementError("a step of the forced hold level drew no charge")
+    leakages = [-found[f"hold_current_{index}_a"] for index in range(count)]
+    return float(np.mean(capacitances)), leakages
 
 
 def top_node(node, ports, instance):
@@ -281,26 +405,69 @@ def model_gain(values, ends, ac_path):
     return channel.held_gain(cf, cz, c1, shaper, gains), shaper, gains, cz / c1
 
 
-def transistor_gain(path):
-    """Held gain of the chain from its raw file (the slope of the two read levels), the shaper's own, and
-    the held level against the baseline and shaper peak of each event in mV."""
+def chain_events(path):
+    """Each event of the chain's raw file: its charge, shaper baseline, amplitude and curvature, Chold
+    before the read and pdo during it, in volts and 1/s^2."""
     table = rawfile.vectors(path, "transient")
     time = rawfile.vector(table, "time", path)
     vsh = rawfile.vector(table, "v(vsh)", path)
     pdo = rawfile.vector(table, "v(pdo)", path)
-    held, peaks, errors = [], [], []
+    hold = rawfile.vector(table, "v(xpd.hold)", path)
+    events = []
     for charge, start, read in zip(CHARGES_FC, EVENT_US, READ_US):
-        amplitude, _ = measure.pulse(time, vsh, start * 1e-6, (start + 3) * 1e-6)
+        amplitude, curvature = measure.peak_curvature(time, vsh, start * 1e-6, (start + 3) * 1e-6, CURVATURE_SPAN)
         baseline = measure.level(time, vsh, (start - 0.2) * 1e-6, start * 1e-6)
-        level = measure.level(time, pdo, (read + 0.6) * 1e-6, (read + 0.95) * 1e-6)
-        if abs(level - baseline - amplitude) > 0.05:
-            raise MeasurementError(f"the {charge} fC event was not held: pdo {level:.4f} V against a peak "
+        kept = measure.level(time, hold, (read - 0.4) * 1e-6, (read - 0.05) * 1e-6)
+        held = measure.level(time, pdo, (read + 0.6) * 1e-6, (read + 0.95) * 1e-6)
+        if abs(held - baseline - amplitude) > 0.05:
+            raise MeasurementError(f"the {charge} fC event was not held: pdo {held:.4f} V against a peak "
                                    f"of {baseline + amplitude:.4f} V")
-        held.append(level)
-        peaks.append(amplitude)
-        errors.append((level - baseline - amplitude) * 1e3)
-    span = CHARGES_FC[1] - CHARGES_FC[0]
-    return (held[1] - held[0]) / span * 1e3, (peaks[1] - peaks[0]) / span * 1e3, errors
+        events.append({"charge": charge, "baseline": baseline, "amplitude": amplitude, "curvature": curvature,
+                       "kept": kept, "held": held})
+    return events
+
+
+def transistor_gain(events):
+    """Held gain of the chain (the slope of the two read levels) and the shaper's own, in mV/fC."""
+    span = events[1]["charge"] - events[0]["charge"]
+    return ((events[1]["held"] - events[0]["held"]) / span * 1e3,
+            (events[1]["amplitude"] - events[0]["amplitude"]) / span * 1e3)
+
+
+def model_peak_errors(events):
+    """The write loop's lead and the read residual from the chain's events, and the model's held error
+    of each event in volts.
+
+    The write error is Chold before the read against the shaper's peak, and the read residual pdo
+    during the read against Chold before it, averaged over the events. The error of each event is
+    then the model's, from one lead for all amplitudes.
+    """
+    amplitudes = [event["amplitude"] for event in events]
+    curvatures = [event["curvature"] for event in events]
+    writes = [event["kept"] - event["baseline"] - event["amplitude"] for event in events]
+    residual = float(np.mean([event["held"] - event["kept"] for event in events]))
+    lead = channel.fit_write_lead(amplitudes, curvatures, writes)
+    errors = [channel.held_peak_error(amplitude, curvature, lead, residual)
+              for amplitude, curvature in zip(amplitudes, curvatures)]
+    return lead, residual, errors
+
+
+def front_end_noise(path, capacitance):
+    """Series white, 1/f and parallel coefficients of the front end, from its input-referred noise.
+
+    The chain's .noise run refers the shaper output's noise to the input current, so the fit lumps
+    the charge amplifier, stage 1 (R1, Mz and the baseline holder's injection) and stage 2 into
+    three equivalent sources at the input. The fit covers NOISE_BAND. Below it the baseline
+    holder's loop lifts the input-referred noise, and above it stage 2's own noise rises as the
+    shaper's gain falls, and both are left out.
+    """
+    table = rawfile.vectors(path)
+    frequency = np.real(rawfile.vector(table, "frequency", path))
+    density = np.real(rawfile.vector(table, "inoise_spectrum", path)) ** 2
+    band = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1])
+    if np.count_nonzero(band) < 10:
+        raise MeasurementError("the noise run does not cover the band of the noise fit")
+    return channel.fit_input_noise(frequency[band], density[band], capacitance)
 
 
 def environment(names):
@@ -313,10 +480,11 @@ def environment(names):
 
 def main():
     try:
-        header, netlist, folder, vdd = environment(
-            ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"])
+        header, netlist, folder, vdd, temperature = environment(
+            ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"])
         folder = Path(folder)
         vdd = float(vdd)
+        kelvin = float(temperature) + 273.15
         elements = gain_path(Path(netlist).read_text())
 
         # run the chain, then measure the elements at its operating point
@@ -326,15 +494,29 @@ def main():
         found = figures(output, [f"op_{node}" for node in names + SHAPER_NODES], limit=vdd + 0.1)
         levels.update({node: found[f"op_{node}"] for node in names})
         levels.update({f"xshaper.{node}": found[f"op_{node}"] for node in SHAPER_NODES})
+        device = figures(output, ["op_input_cgg", "op_input_gm", "vsh_noise_v"], limit=1.0)
         missing = sorted({node for entry in elements for node in entry[4] if node != "0" and node not in levels})
         if missing:
             raise MeasurementError(f"no operating point for {', '.join(missing)}")
         output = run(folder, "elements", element_deck(header, elements, levels), "model")
         values, ends = element_values(output, elements)
 
+        # hold a peak in the detector alone and force Chold through its levels
+        output = run(folder, "hold", hold_deck(header, netlist, vdd, levels["vsh"]), "model")
+        chold, leakages = hold_leakage(output, vdd)
+
         # compare the model with the transistors
         gain, shaper, gains, ratio = model_gain(values, ends, folder / "chain_ac.raw")
-        measured, shaper_gain, held_errors = transistor_gain(folder / "chain.raw")
+        events = chain_events(folder / "chain.raw")
+        measured, shaper_gain = transistor_gain(events)
+        lead, residual, peak_errors = model_peak_errors(events)
+
+        # noise of the front end, in the model and in the chain's own .noise run
+        capacitance = SENSOR_F + INPUT_WIRE_F + values["xcf"] + device["op_input_cgg"]
+        white, flicker, parallel = front_end_noise(folder / "chain_noise.raw", capacitance)
+        enc = channel.enc(shaper, capacitance, white, flicker, parallel)
+        volts_per_electron = events[0]["amplitude"] / (events[0]["charge"] * 1e-15 / channel.ELECTRON)
+        enc_transistors = device["vsh_noise_v"] / volts_per_electron
     except (MeasurementError, rawfile.RawFileError, measure.MeasurementError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -344,17 +526,47 @@ def main():
           f"time constants {taus} us", flush=True)
     print(f"model: stage gains {gains[0]:.4f} and {gains[1]:.4f} against ideal, sections "
           + ", ".join(f"a1 {a1 * 1e9:.1f} ns a2 {a2 * 1e18:.0f} ns^2" for a1, a2 in shaper.sections), flush=True)
+    print(f"model: input {capacitance * 1e15:.1f} fF, white {white:.4g} V^2/Hz ({channel.series_white(device['op_input_gm'], kelvin):.4g} "
+          f"from the input device's gm), 1/f {flicker:.4g} V^2, parallel {parallel:.4g} A^2/Hz", flush=True)
+    print(f"model: Chold {chold * 1e12:.3f} pF in hold, leakage "
+          + ", ".join(f"{leak * 1e12:.3f}" for leak in leakages) + " pA at "
+          + ", ".join(f"{level * 1e3:.0f}" for level in HOLD_LEVELS) + " mV above the baseline", flush=True)
     print(f"cf_ff = {values['xcf'] * 1e15:.5g}")
     print(f"front_loop_gain = {gains[0]:.5g}")
     print(f"stage2_loop_gain = {gains[1]:.5g}")
     print(f"peak_factor = {channel.peak_factor(shaper):.5g}")
     print(f"peaking_model_us = {peaking * 1e6:.5g}")
     print(f"shaper_gain_transistors_mv_per_fc = {shaper_gain:.5g}")
-    for charge, error in zip(CHARGES_FC, held_errors):
-        print(f"held_error_{str(charge).replace('.', 'p')}fc_mv = {error:.4g}")
     print(f"gain_model_mv_per_fc = {gain:.5g}")
     print(f"gain_transistors_mv_per_fc = {measured:.5g}")
     print(f"gain_error_pct = {abs(gain - measured) / measured * 100:.4g}")
+
+    # noise
+    print(f"input_capacitance_ff = {capacitance * 1e15:.5g}")
+    print(f"input_gm_us = {device['op_input_gm'] * 1e6:.5g}")
+    print(f"white_v2_per_hz = {white:.5g}")
+    print(f"flicker_v2 = {flicker:.5g}")
+    print(f"parallel_a2_per_hz = {parallel:.5g}")
+    print(f"enc_e = {enc:.4g}")
+    print(f"enc_transistors_e = {enc_transistors:.4g}")
+
+    # droop
+    worst, index = measure.worst([channel.droop(leak, chold, DROOP_TIME) for leak in leakages])
+    print(f"chold_pf = {chold * 1e12:.5g}")
+    print(f"leakage_pa = {leakages[index] * 1e12:.4g}")
+    print(f"droop_mv = {worst * 1e3:.4g}")
+
+    # held-peak error
+    print(f"write_lead_ns2 = {lead * 1e18:.5g}")
+    print(f"read_residual_mv = {residual * 1e3:.4g}")
+    for event, error in zip(events, peak_errors):
+        label = str(event["charge"]).replace(".", "p")
+        print(f"curvature_{label}fc_per_us2 = {event['curvature'] * 1e-12:.5g}")
+        print(f"write_error_{label}fc_mv = {(event['kept'] - event['baseline'] - event['amplitude']) * 1e3:.4g}")
+        print(f"read_residual_{label}fc_mv = {(event['held'] - event['kept']) * 1e3:.4g}")
+        print(f"held_error_{label}fc_mv = {(event['held'] - event['baseline'] - event['amplitude']) * 1e3:.4g}")
+        print(f"peak_error_{label}fc_mv = {error * 1e3:.4g}")
+    print(f"peak_error_mv = {measure.worst(peak_errors)[0] * 1e3:.4g}")
     return 0
 
 

@@ -190,17 +190,70 @@ def parallel_noise(leakage, feedback_resistance, temperature):
     return 2 * ELECTRON * leakage + 4 * BOLTZMANN * temperature / feedback_resistance
 
 
-def held_peak_error(amplitude, curvature, acceleration, filter_tau, read_residual):
+def fit_input_noise(frequency, density, capacitance):
+    """Series white (V^2/Hz), 1/f (V^2) and parallel (A^2/Hz) coefficients of an input-referred spectrum.
+
+    density is the current noise at the input in A^2/Hz, fitted as parallel + (white + flicker / f)
+    (2 pi f capacitance)^2 by least squares on the relative error, so that every decade weighs the
+    same. A coefficient that comes out negative is dropped and the others fitted again. Noise of
+    other shapes (a bias filter's band-limited series noise, the later stages' rise at high
+    frequency) is spread over the three terms, and the split depends on the band given.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.ndim != 1 or frequency.size < 3:
+        raise ValueError("the noise fit needs matching frequency and density arrays of at least three points")
+    if not (np.all(np.isfinite(density)) and np.all(density > 0) and np.all(frequency > 0)):
+        raise ValueError("the noise density must be finite and positive at positive frequencies")
+    if capacitance <= 0:
+        raise ValueError(f"the input capacitance must be positive, not {capacitance!r}")
+    series = (2 * np.pi * frequency * capacitance) ** 2
+    basis = np.vstack([series, series / frequency, np.ones_like(frequency)]).T / density[:, None]
+    kept = [0, 1, 2]
+    while kept:
+        solution, *_ = np.linalg.lstsq(basis[:, kept], np.ones_like(frequency), rcond=None)
+        if np.all(solution >= 0):
+            break
+        kept.pop(int(np.argmin(solution)))
+    coefficients = np.zeros(3)
+    coefficients[kept] = solution
+    return tuple(float(value) for value in coefficients)
+
+
+def fit_write_lead(amplitudes, curvatures, write_errors):
+    """The write loop's lead (s^2) from the errors it leaves, least squares through the origin.
+
+    Each event gives its amplitude, the magnitude of its curvature at the peak per unit amplitude
+    (1/s^2) and the level that Chold kept after the write minus the shaper's peak. The lead is the net of the
+    loop's run ahead, 1 / acceleration, and the input filter's lag, filter_tau^2 / 2, so that the
+    write error is amplitude x curvature x lead. The phase latch's charge, the drop before the
+    latch and any slewing of the loop are left out and show as the fit's residual.
+    """
+    drive = np.asarray(amplitudes, dtype=float) * np.asarray(curvatures, dtype=float)
+    errors = np.asarray(write_errors, dtype=float)
+    if drive.shape != errors.shape or drive.size == 0:
+        raise ValueError("the write-loop fit needs one amplitude, curvature and error for each event")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(errors))) or not np.any(drive != 0):
+        raise ValueError("the write-loop fit needs finite values and a pulse with curvature")
+    return float(np.dot(drive, errors) / np.dot(drive, drive))
+
+
+def write_lead(acceleration, filter_tau):
+    """Net lead of the write loop in s^2: 1 / acceleration less half the input filter's tau squared."""
+    return 1 / acceleration - filter_tau ** 2 / 2
+
+
+def held_peak_error(amplitude, curvature, lead, read_residual):
     """Held value minus the shaper's peak, in the amplitude's unit.
 
-    curvature is the pulse's second derivative at its peak per unit amplitude (1/s^2). The write
-    loop, a double integrator with the acceleration constant given (1/s^2), runs ahead of its input
-    by the curvature over that constant, and the input filter of time constant filter_tau lowers the
-    peak it sees by half the curvature times tau squared. read_residual is the read buffer's offset
-    left after the two phases cancel. The phase latch's charge, the hold drop before the latch and
-    any droop are left out.
+    curvature is the magnitude of the pulse's second derivative at its peak per unit amplitude
+    (1/s^2). The write loop, a double integrator, runs ahead of its input by the curvature over its
+    acceleration constant, and the input filter lowers the peak it sees by half the curvature times
+    its time constant squared. lead is the net of the two, as write_lead gives it. read_residual is
+    the read buffer's offset left after the two phases cancel. The phase latch's charge, the hold drop before
+    the latch and any droop are left out.
     """
-    return amplitude * curvature * (1 / acceleration - filter_tau ** 2 / 2) + read_residual
+    return amplitude * curvature * lead + read_residual
 
 
 def droop(leakage, hold_capacitance, time):

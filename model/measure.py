@@ -69,6 +69,31 @@ def pulse(time, signal, start, stop=None, polarity=1, baseline_window=0.2e-6):
     return (v_peak - baseline) * polarity, t_peak - start
 
 
+def peak_curvature(time, signal, start, stop, span, polarity=1):
+    """Amplitude of one pulse and the magnitude of its second derivative at the peak per unit amplitude.
+
+    The peak comes from pulse(), and a parabola is fitted by least squares to every sample within
+    span of the peak time, so the curvature is in 1/s^2 when time is in seconds. The pulse's
+    higher-order terms bias the figure by about (span / peaking time)^2, and noise on the samples
+    is left out. Fewer than five samples in the span, or a fit that does not bend the way of the
+    pulse, raises MeasurementError.
+    """
+    amplitude, peaking = pulse(time, signal, start, stop, polarity)
+    time = _checked("time", time)
+    signal = _checked("signal", signal)
+    centre = start + peaking
+    inside = np.abs(time - centre) <= span
+    if np.count_nonzero(inside) < 5:
+        raise MeasurementError(f"fewer than five points within {span:g} of the peak at {centre:g}")
+    offset = time[inside] - centre
+    matrix = np.vstack([offset * offset, offset, np.ones_like(offset)]).T
+    (bend, _, _), *_ = np.linalg.lstsq(matrix, signal[inside], rcond=None)
+    curvature = -2 * bend * polarity / amplitude
+    if curvature <= 0:
+        raise MeasurementError("the fitted parabola does not bend the way of the pulse")
+    return amplitude, float(curvature)
+
+
 def level(time, signal, start, stop):
     """Mean of the signal between start and stop, or MeasurementError if the window is empty."""
     time = _checked("time", time)

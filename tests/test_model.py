@@ -96,8 +96,8 @@ def test_enc_white_closed_form():
 # check droop and peak error against hand figures
 def test_droop_and_peak_error():
     assert channel.droop(80e-12, 1.03e-12, 20e-6) * 1e3 == pytest.approx(1.5534, rel=1e-4)
-    assert channel.held_peak_error(0.4, 2e12, 1e15, np.sqrt(2e-15), 0.0) == pytest.approx(0.0, abs=1e-12)
-    assert channel.held_peak_error(0.4, 2e12, 1e15, 0.0, 0.5e-3) == pytest.approx(0.4 * 2e-3 + 0.5e-3)
+    assert channel.held_peak_error(0.4, 2e12, channel.write_lead(1e15, np.sqrt(2e-15)), 0.0) == pytest.approx(0.0, abs=1e-12)
+    assert channel.held_peak_error(0.4, 2e12, channel.write_lead(1e15, 0.0), 0.5e-3) == pytest.approx(0.4 * 2e-3 + 0.5e-3)
 
 
 # check the yield without noise and its fall with noise
