@@ -1,4 +1,4 @@
-"""Model bench: held gain of the model against the transistor chain"""
+"""Model bench: the model's gain, noise, droop and held-peak error against the transistors"""
 import os
 import re
 import sys
@@ -54,7 +54,8 @@ def subcircuit(netlist, name):
 
 
 def chain_deck(header, netlist, vdd):
-    """Front end, discriminator and peak detector from their operating point, two charges held and read."""
+    """Front end, discriminator and peak detector from their operating point: the stages' AC, the noise at
+    the shaper output, and two charges held and read."""
     high = f"{vdd:.6g}"
     lines = [
         "* model bench, transistor chain",
@@ -231,8 +232,9 @@ def hold_deck(header, netlist, vdd, baseline):
         "* Chold forced through its levels once the phase latch holds",
         f"vhold xpd.hold 0 pwl({' '.join(points)})",
         "",
-        "* The leakage is a few picoamperes, so the current tolerance is set far below it.",
-        ".option gmin=1e-15 rshunt=1e14 abstol=1e-15",
+        "* The leakage is a few picoamperes, so the current tolerance is set far below it. Gear integration",
+        "* is used because trapezoidal integration rings by nanoamperes in the current of the forcing source.",
+        ".option gmin=1e-15 rshunt=1e14 abstol=1e-15 method=gear",
         "",
         ".control",
         "set num_threads=1",
@@ -261,7 +263,7 @@ def hold_leakage(output, vdd):
     A positive leakage discharges Chold. The capacitance is the charge that each step of the forced
     level draws over the step, so it includes the guard nodes that the buffer drives in hold. The
     first step is left out of it, because it crosses the trip point of the comparator that compares
-    Chold with the input, whose switching adds its own charge.
+    Chold with the input.
     """
     count = len(HOLD_LEVELS)
     names = ([f"hold_current_{index}_a" for index in range(count)]
@@ -526,8 +528,9 @@ def main():
           f"time constants {taus} us", flush=True)
     print(f"model: stage gains {gains[0]:.4f} and {gains[1]:.4f} against ideal, sections "
           + ", ".join(f"a1 {a1 * 1e9:.1f} ns a2 {a2 * 1e18:.0f} ns^2" for a1, a2 in shaper.sections), flush=True)
-    print(f"model: input {capacitance * 1e15:.1f} fF, white {white:.4g} V^2/Hz ({channel.series_white(device['op_input_gm'], kelvin):.4g} "
-          f"from the input device's gm), 1/f {flicker:.4g} V^2, parallel {parallel:.4g} A^2/Hz", flush=True)
+    device_white = channel.series_white(device["op_input_gm"], kelvin)
+    print(f"model: input {capacitance * 1e15:.1f} fF, white {white:.4g} V^2/Hz ({device_white:.4g} from the input "
+          f"device's gm alone), 1/f {flicker:.4g} V^2, parallel {parallel:.4g} A^2/Hz", flush=True)
     print(f"model: Chold {chold * 1e12:.3f} pF in hold, leakage "
           + ", ".join(f"{leak * 1e12:.3f}" for leak in leakages) + " pA at "
           + ", ".join(f"{level * 1e3:.0f}" for level in HOLD_LEVELS) + " mV above the baseline", flush=True)

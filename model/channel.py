@@ -209,6 +209,10 @@ def fit_input_noise(frequency, density, capacitance):
         raise ValueError(f"the input capacitance must be positive, not {capacitance!r}")
     series = (2 * np.pi * frequency * capacitance) ** 2
     basis = np.vstack([series, series / frequency, np.ones_like(frequency)]).T / density[:, None]
+
+    # scale the columns, which span tens of decades, before solving
+    scale = np.linalg.norm(basis, axis=0)
+    basis = basis / scale
     kept = [0, 1, 2]
     while kept:
         solution, *_ = np.linalg.lstsq(basis[:, kept], np.ones_like(frequency), rcond=None)
@@ -216,7 +220,7 @@ def fit_input_noise(frequency, density, capacitance):
             break
         kept.pop(int(np.argmin(solution)))
     coefficients = np.zeros(3)
-    coefficients[kept] = solution
+    coefficients[kept] = solution / scale[kept]
     return tuple(float(value) for value in coefficients)
 
 
@@ -229,10 +233,12 @@ def fit_write_lead(amplitudes, curvatures, write_errors):
     write error is amplitude x curvature x lead. The phase latch's charge, the drop before the
     latch and any slewing of the loop are left out and show as the fit's residual.
     """
-    drive = np.asarray(amplitudes, dtype=float) * np.asarray(curvatures, dtype=float)
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    curvatures = np.asarray(curvatures, dtype=float)
     errors = np.asarray(write_errors, dtype=float)
-    if drive.shape != errors.shape or drive.size == 0:
+    if not amplitudes.shape == curvatures.shape == errors.shape or errors.ndim != 1 or errors.size == 0:
         raise ValueError("the write-loop fit needs one amplitude, curvature and error for each event")
+    drive = amplitudes * curvatures
     if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(errors))) or not np.any(drive != 0):
         raise ValueError("the write-loop fit needs finite values and a pulse with curvature")
     return float(np.dot(drive, errors) / np.dot(drive, drive))

@@ -85,10 +85,10 @@ def peak_curvature(time, signal, start, stop, span, polarity=1):
     inside = np.abs(time - centre) <= span
     if np.count_nonzero(inside) < 5:
         raise MeasurementError(f"fewer than five points within {span:g} of the peak at {centre:g}")
-    offset = time[inside] - centre
+    offset = (time[inside] - centre) / span
     matrix = np.vstack([offset * offset, offset, np.ones_like(offset)]).T
     (bend, _, _), *_ = np.linalg.lstsq(matrix, signal[inside], rcond=None)
-    curvature = -2 * bend * polarity / amplitude
+    curvature = -2 * bend / span ** 2 * polarity / amplitude
     if curvature <= 0:
         raise MeasurementError("the fitted parabola does not bend the way of the pulse")
     return amplitude, float(curvature)

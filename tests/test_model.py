@@ -96,8 +96,10 @@ def test_enc_white_closed_form():
 # check droop and peak error against hand figures
 def test_droop_and_peak_error():
     assert channel.droop(80e-12, 1.03e-12, 20e-6) * 1e3 == pytest.approx(1.5534, rel=1e-4)
-    assert channel.held_peak_error(0.4, 2e12, channel.write_lead(1e15, np.sqrt(2e-15)), 0.0) == pytest.approx(0.0, abs=1e-12)
-    assert channel.held_peak_error(0.4, 2e12, channel.write_lead(1e15, 0.0), 0.5e-3) == pytest.approx(0.4 * 2e-3 + 0.5e-3)
+    balanced = channel.write_lead(1e15, np.sqrt(2e-15))
+    assert channel.held_peak_error(0.4, 2e12, balanced, 0.0) == pytest.approx(0.0, abs=1e-12)
+    plain = channel.write_lead(1e15, 0.0)
+    assert channel.held_peak_error(0.4, 2e12, plain, 0.5e-3) == pytest.approx(0.4 * 2e-3 + 0.5e-3)
 
 
 # check the yield without noise and its fall with noise
@@ -288,28 +290,176 @@ def test_gain_path_rejects_incomplete_netlist(text):
         bench.gain_path(text)
 
 
-def chain_raw(path, held=True):
-    """A chain transient whose two events peak at 100 and 300 mV and are held 1 mV high."""
+def chain_raw(path, held=True, hold=True):
+    """A chain transient whose two events peak at 100 and 300 mV, with Chold kept at the peak plus a
+    write error of 500 ns^2 times the amplitude and curvature, and pdo 0.9 mV above Chold."""
     time = np.arange(0, bench.STOP_US * 1e-6, 5e-9)
     vsh = 0.85 + sum(semi_gaussian(time, start * 1e-6, 1e-6, 0.2 * charge)
                      for charge, start in zip(bench.CHARGES_FC, bench.EVENT_US))
+    kept = vsh.copy()
     pdo = np.zeros_like(time)
-    for charge, read in zip(bench.CHARGES_FC, bench.READ_US):
+    for charge, start, read in zip(bench.CHARGES_FC, bench.EVENT_US, bench.READ_US):
+        level = 0.85 + 0.2 * charge * (1 + 500e-18 * 2e12)
+        kept[(time >= (start + 1) * 1e-6) & (time <= (read + bench.READ_WIDTH_US) * 1e-6)] = level
         inside = (time >= read * 1e-6) & (time <= (read + bench.READ_WIDTH_US) * 1e-6)
-        pdo[inside] = 0.85 + 0.2 * charge + 0.001 if held else 0.0
-    return write_binary(path, ["time", "v(vsh)", "v(pdo)"], [time, vsh, pdo])
+        pdo[inside] = level + 0.9e-3 if held else 0.0
+    names = ["time", "v(vsh)", "v(pdo)"] + (["v(xpd.hold)"] if hold else [])
+    return write_binary(path, names, [time, vsh, pdo] + ([kept] if hold else []))
 
 
 def test_transistor_gain_from_chain(tmp_path):
-    held, shaper, errors = bench.transistor_gain(chain_raw(tmp_path / "chain.raw"))
-    assert held == pytest.approx(200.0, rel=1e-4)
+    events = bench.chain_events(chain_raw(tmp_path / "chain.raw"))
+    held, shaper = bench.transistor_gain(events)
+    assert held == pytest.approx(200.2, rel=1e-4)
     assert shaper == pytest.approx(200.0, rel=1e-4)
-    assert errors == pytest.approx([1.0, 1.0], abs=0.02)
+    assert [event["curvature"] for event in events] == pytest.approx([2e12, 2e12], rel=0.01)
 
 
 def test_transistor_gain_fails_when_nothing_held(tmp_path):
     with pytest.raises(MeasurementError, match="not held"):
-        bench.transistor_gain(chain_raw(tmp_path / "chain.raw", held=False))
+        bench.chain_events(chain_raw(tmp_path / "chain.raw", held=False))
+
+
+def test_chain_without_chold_fails(tmp_path):
+    with pytest.raises(rawfile.RawFileError, match="xpd.hold"):
+        bench.chain_events(chain_raw(tmp_path / "chain.raw", hold=False))
+
+
+# check the write lead and read residual taken from the chain's events
+def test_model_peak_errors_from_chain(tmp_path):
+    events = bench.chain_events(chain_raw(tmp_path / "chain.raw"))
+    lead, residual, errors = bench.model_peak_errors(events)
+    assert lead == pytest.approx(500e-18, rel=0.03)
+    assert residual == pytest.approx(0.9e-3, abs=1e-6)
+    assert errors == pytest.approx([1.0e-3, 1.2e-3], abs=0.01e-3)
+
+
+# check the write-loop fit against a known lead, in either order, and its refusals
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_fit_write_lead(order):
+    amplitudes = np.array([0.1, 0.3, 0.05])[order]
+    curvatures = np.array([2e12, 2.2e12, 1.8e12])[order]
+    errors = 400e-18 * amplitudes * curvatures
+    assert channel.fit_write_lead(amplitudes, curvatures, errors) == pytest.approx(400e-18, rel=1e-9)
+    assert channel.fit_write_lead(amplitudes, curvatures, -errors) == pytest.approx(-400e-18, rel=1e-9)
+
+
+@pytest.mark.parametrize("amplitudes, curvatures, errors", [
+    ([0.1, 0.3], [2e12], [1e-4, 3e-4]),
+    ([0.0, 0.0], [2e12, 2e12], [1e-4, 3e-4]),
+    ([0.1, np.nan], [2e12, 2e12], [1e-4, 3e-4]),
+    ([], [], []),
+])
+def test_fit_write_lead_rejects_bad_input(amplitudes, curvatures, errors):
+    with pytest.raises(ValueError):
+        channel.fit_write_lead(amplitudes, curvatures, errors)
+
+
+# check the curvature of a known pulse, either polarity, and a span too short
+def test_peak_curvature_of_semi_gaussian():
+    time = np.arange(0, 6e-6, 10e-9)
+    signal = 0.85 + semi_gaussian(time, 1e-6, 1e-6, 0.3)
+    amplitude, curvature = measure.peak_curvature(time, signal, 1e-6, 5e-6, 0.1e-6)
+    assert amplitude == pytest.approx(0.3, rel=1e-4)
+    assert curvature == pytest.approx(2e12, rel=0.01)
+    flipped = 0.85 - semi_gaussian(time, 1e-6, 0.5e-6, 0.3)
+    assert measure.peak_curvature(time, flipped, 1e-6, 5e-6, 0.05e-6, polarity=-1)[1] == pytest.approx(8e12, rel=0.03)
+    with pytest.raises(measure.MeasurementError, match="swapped"):
+        measure.peak_curvature(time, flipped, 1e-6, 5e-6, 0.05e-6)
+    with pytest.raises(measure.MeasurementError, match="five points"):
+        measure.peak_curvature(time, signal, 1e-6, 5e-6, 15e-9)
+
+
+# check the noise fit against known coefficients
+NOISE_FREQUENCY = np.logspace(3, np.log10(2e6), 67)
+
+
+def input_noise(white, flicker, parallel, capacitance=450e-15, frequency=NOISE_FREQUENCY):
+    """Input-referred current noise in A^2/Hz of the three sources."""
+    return parallel + (white + flicker / frequency) * (2 * np.pi * frequency * capacitance) ** 2
+
+
+def test_fit_input_noise_recovers_known_coefficients():
+    density = input_noise(3e-16, 2e-11, 1.8e-28)
+    white, flicker, parallel = channel.fit_input_noise(NOISE_FREQUENCY, density, 450e-15)
+    assert white == pytest.approx(3e-16, rel=1e-6)
+    assert flicker == pytest.approx(2e-11, rel=1e-6)
+    assert parallel == pytest.approx(1.8e-28, rel=1e-6)
+
+    # a capacitance twice as large divides the series terms by four
+    doubled = channel.fit_input_noise(NOISE_FREQUENCY, density, 900e-15)
+    assert doubled == pytest.approx((0.75e-16, 0.5e-11, 1.8e-28), rel=1e-6)
+
+    # the order of the points does not matter
+    reverse = channel.fit_input_noise(NOISE_FREQUENCY[::-1], density[::-1], 450e-15)
+    assert reverse == pytest.approx((3e-16, 2e-11, 1.8e-28), rel=1e-6)
+
+
+def test_fit_input_noise_drops_a_negative_term():
+    density = input_noise(3e-16, 0, 1.8e-28) * (1 + 0.2 * (NOISE_FREQUENCY < 1e4))
+    white, flicker, parallel = channel.fit_input_noise(NOISE_FREQUENCY, density, 450e-15)
+    assert flicker == 0
+    assert white > 0 and parallel > 0
+
+
+def test_fit_input_noise_gives_enc_of_its_sources():
+    shaper = ideal_shaper()
+    density = input_noise(3e-16, 2e-11, 1.8e-28)
+    fitted = channel.enc(shaper, 450e-15, *channel.fit_input_noise(NOISE_FREQUENCY, density, 450e-15))
+    assert fitted == pytest.approx(channel.enc(shaper, 450e-15, 3e-16, 2e-11, 1.8e-28), rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency, density, capacitance", [
+    (NOISE_FREQUENCY, -input_noise(3e-16, 0, 1e-28), 450e-15),
+    (NOISE_FREQUENCY, np.where(NOISE_FREQUENCY > 1e5, np.nan, 1e-28), 450e-15),
+    (NOISE_FREQUENCY[:-1], input_noise(3e-16, 0, 1e-28), 450e-15),
+    (NOISE_FREQUENCY, input_noise(3e-16, 0, 1e-28), 0.0),
+    (NOISE_FREQUENCY[:2], input_noise(3e-16, 0, 1e-28)[:2], 450e-15),
+])
+def test_fit_input_noise_rejects_bad_input(frequency, density, capacitance):
+    with pytest.raises(ValueError):
+        channel.fit_input_noise(frequency, density, capacitance)
+
+
+# check the bench's noise fit from a raw file, and one that misses the band
+def test_front_end_noise_from_raw(tmp_path):
+    frequency = np.logspace(0, 8, 161)
+    density = np.sqrt(input_noise(3e-16, 2e-11, 1.8e-28, frequency=frequency))
+    path = write_binary(tmp_path / "noise.raw", ["frequency", "inoise_spectrum", "onoise_spectrum"],
+                        [frequency, density, density])
+    assert bench.front_end_noise(path, 450e-15) == pytest.approx((3e-16, 2e-11, 1.8e-28), rel=1e-6)
+    short = write_binary(tmp_path / "short.raw", ["frequency", "inoise_spectrum", "onoise_spectrum"],
+                         [frequency[:60], density[:60], density[:60]])
+    with pytest.raises(MeasurementError, match="band"):
+        bench.front_end_noise(short, 450e-15)
+
+
+# check the hold run's parsing: capacitance, leakage sign and a lost hold
+def hold_output(pq=1.8, drop_level=None):
+    """Printed figures of a hold run with 1.2 pF and 2 pA lost at every level."""
+    lines = []
+    for index, level in enumerate(bench.HOLD_LEVELS):
+        lines += [f"hold_current_{index}_a = -2e-12",
+                  f"hold_pq_{index}_v = {pq if index != drop_level else 0.0}",
+                  f"hold_con_{index}_v = 0.0"]
+        if index:
+            step = level - bench.HOLD_LEVELS[index - 1]
+            lines.append(f"hold_charge_{index}_c = {-1.2e-12 * step:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def test_hold_leakage_parses_run():
+    capacitance, leakages = bench.hold_leakage(hold_output(), 1.8)
+    assert capacitance == pytest.approx(1.2e-12, rel=1e-4)
+    assert leakages == pytest.approx([2e-12] * len(bench.HOLD_LEVELS))
+    assert channel.droop(leakages[0], capacitance, bench.DROOP_TIME) == pytest.approx(2e-12 * 20e-6 / 1.2e-12)
+
+
+@pytest.mark.parametrize("text", [hold_output(drop_level=3), hold_output().replace("hold_charge_2_c", "hold_q_2_c"),
+                                  ""])
+def test_hold_leakage_rejects_lost_hold_or_missing_figure(text):
+    with pytest.raises(MeasurementError):
+        bench.hold_leakage(text, 1.8)
 
 
 # check stage 2's transfer at DC and the lift from its inverting input's capacitance
