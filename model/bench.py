@@ -222,7 +222,7 @@ def hold_deck(header, netlist, vdd, baseline):
         "",
     ]
 
-    # Chold forced through the levels, each step 0.2 us long
+    # step the forced Chold through its levels, 0.2 us a step
     points = [f"0 {first:.6g}"]
     for index in range(1, len(HOLD_LEVELS)):
         start = ends[index - 1]
@@ -232,7 +232,7 @@ def hold_deck(header, netlist, vdd, baseline):
         "* Chold forced through its levels once the phase latch holds",
         f"vhold xpd.hold 0 pwl({' '.join(points)})",
         "",
-        "* The leakage is a few picoamperes, so the current tolerance is set far below it. Gear integration",
+        "* The leakage is below a picoampere, so the current tolerance is set far below it. Gear integration",
         "* is used because trapezoidal integration rings by nanoamperes in the current of the forcing source.",
         ".option gmin=1e-15 rshunt=1e14 abstol=1e-15 method=gear",
         "",
@@ -263,7 +263,9 @@ def hold_leakage(output, vdd):
     A positive leakage discharges Chold. The capacitance is the charge that each step of the forced
     level draws over the step, so it includes the guard nodes that the buffer drives in hold. The
     first step is left out of it, because it crosses the trip point of the comparator that compares
-    Chold with the input.
+    Chold with the input. The first level is read about 4 us after the latch sets and still carries
+    the tail of the phase change's settling, a few tenths of a picoampere. Leakage that depends on
+    the time since the peak, and the charge that the phase changes move, are left out.
     """
     count = len(HOLD_LEVELS)
     names = ([f"hold_current_{index}_a" for index in range(count)]
@@ -513,7 +515,7 @@ def main():
         measured, shaper_gain = transistor_gain(events)
         lead, residual, peak_errors = model_peak_errors(events)
 
-        # noise of the front end, in the model and in the chain's own .noise run
+        # fit the front end's noise and take the chain's own ENC
         capacitance = SENSOR_F + INPUT_WIRE_F + values["xcf"] + device["op_input_cgg"]
         white, flicker, parallel = front_end_noise(folder / "chain_noise.raw", capacitance)
         enc = channel.enc(shaper, capacitance, white, flicker, parallel)
@@ -544,7 +546,7 @@ def main():
     print(f"gain_transistors_mv_per_fc = {measured:.5g}")
     print(f"gain_error_pct = {abs(gain - measured) / measured * 100:.4g}")
 
-    # noise
+    # print the noise figures
     print(f"input_capacitance_ff = {capacitance * 1e15:.5g}")
     print(f"input_gm_us = {device['op_input_gm'] * 1e6:.5g}")
     print(f"white_v2_per_hz = {white:.5g}")
@@ -553,13 +555,13 @@ def main():
     print(f"enc_e = {enc:.4g}")
     print(f"enc_transistors_e = {enc_transistors:.4g}")
 
-    # droop
+    # print the droop over 20 us at the worst level
     worst, index = measure.worst([channel.droop(leak, chold, DROOP_TIME) for leak in leakages])
     print(f"chold_pf = {chold * 1e12:.5g}")
     print(f"leakage_pa = {leakages[index] * 1e12:.4g}")
     print(f"droop_mv = {worst * 1e3:.4g}")
 
-    # held-peak error
+    # print the held-peak errors beside the chain's own
     print(f"write_lead_ns2 = {lead * 1e18:.5g}")
     print(f"read_residual_mv = {residual * 1e3:.4g}")
     for event, error in zip(events, peak_errors):

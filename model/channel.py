@@ -168,9 +168,10 @@ def enc(shaper, capacitance, white, flicker, parallel):
 
     white is the input device's series white noise in V^2/Hz, flicker its 1/f coefficient in V^2
     (density flicker / f), parallel the current noise at the input in A^2/Hz, and capacitance the
-    total at the input. The integrals run over 0.1 Hz to 10 GHz of the shaper's own transfer. The
-    noise of stage 1 and later, the baseline holder's loop and the charge amplifier's bandwidth are
-    left out, and temperature enters only through the coefficients.
+    total at the input. The integrals run over 0.1 Hz to 10 GHz of the shaper's own transfer. Noise
+    of stage 1 and later enters only as far as the three coefficients lump it in (fit_input_noise).
+    The baseline holder's loop and the charge amplifier's bandwidth are left out, and temperature
+    enters only through the coefficients.
     """
     frequency = np.logspace(-1, 10, 2201)
     response = np.abs(transfer(shaper, frequency)) ** 2
