@@ -30,6 +30,9 @@ INPUT_WIRE_F = 30e-15
 NOISE_BAND = (1e3, 2e6)
 CURVATURE_SPAN = 0.1e-6
 HOLD_LEVELS = (0.01, 0.1, 0.2, 0.3, 0.46)
+HOLD_FIRST_US = 6.0
+HOLD_STEP_US = 3.0
+HOLD_SETTLE_US = 2.0
 DROOP_TIME = 20e-6
 
 
@@ -177,13 +180,8 @@ def chain_deck(header, netlist, vdd):
     return "\n".join(lines)
 
 
-HOLD_FIRST_US = 6.0
-HOLD_STEP_US = 3.0
-HOLD_SETTLE_US = 2.0
-
-
 def hold_times():
-    """End of each hold level's plateau in us; leakage is read over the last microsecond of each."""
+    """End of each hold level's plateau in us. The leakage is read over the last microsecond of each."""
     return [HOLD_FIRST_US + HOLD_STEP_US * index for index in range(len(HOLD_LEVELS))]
 
 

@@ -166,7 +166,7 @@ def transfer(shaper, frequency):
 def enc(shaper, capacitance, white, flicker, parallel):
     """Equivalent noise charge in electrons rms at the shaper's peak.
 
-    white is the input device's series white noise in V^2/Hz, flicker its 1/f coefficient in V^2
+    white is the series white noise referred to the input in V^2/Hz, flicker its 1/f coefficient in V^2
     (density flicker / f), parallel the current noise at the input in A^2/Hz, and capacitance the
     total at the input. The integrals run over 0.1 Hz to 10 GHz of the shaper's own transfer. Noise
     of stage 1 and later enters only as far as the three coefficients lump it in (fit_input_noise).
@@ -195,8 +195,8 @@ def fit_input_noise(frequency, density, capacitance):
     """Series white (V^2/Hz), 1/f (V^2) and parallel (A^2/Hz) coefficients of an input-referred spectrum.
 
     density is the current noise at the input in A^2/Hz, fitted as parallel + (white + flicker / f)
-    (2 pi f capacitance)^2 by least squares on the relative error, so that every decade weighs the
-    same. A coefficient that comes out negative is dropped and the others fitted again. Noise of
+    (2 pi f capacitance)^2 by least squares on the relative error, so that on a logarithmic grid every
+    decade weighs the same. A coefficient that comes out negative is dropped and the others fitted again. Noise of
     other shapes (a bias filter's band-limited series noise, the later stages' rise at high
     frequency) is spread over the three terms, and the split depends on the band given.
     """
@@ -220,6 +220,8 @@ def fit_input_noise(frequency, density, capacitance):
         if np.all(solution >= 0):
             break
         kept.pop(int(np.argmin(solution)))
+    if not kept:
+        raise ValueError("no noise term fits the spectrum with a positive coefficient")
     coefficients = np.zeros(3)
     coefficients[kept] = solution / scale[kept]
     return tuple(float(value) for value in coefficients)
