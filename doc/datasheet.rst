@@ -168,13 +168,18 @@ model_gain (within 3%) and model_gain_window (within the specification's gain wi
 bench runs its search through the model. The model is linear. Its gain leaves out the compression
 of large pulses (about 2% from 0.5 to 1.5 fC at tt), the pole-zero residue, the baseline holder's
 feedback, the amplifiers' slewing and the peak detector's own gain error. Its trim search leaves out
-the logic's synchroniser and the comparator's hysteresis, which is off during the search. Its ENC,
-droop and held-peak-error functions are not yet fed with coefficients fitted at each corner.
+the logic's synchroniser and the comparator's hysteresis, which is off during the search. The same
+bench fits, at each corner, the white, 1/f and parallel noise coefficients to a .noise run of the
+chain at the shaper output, the hold node's leakage from a run of the drawn core holding a peak, and
+the write loop's lead from the chain's events, and prints the model's ENC, droop and held-peak error
+beside the chain's own. Those are printed figures only: the model's ENC is within 4% of the chain's,
+its droop counts DC leakage alone, and its held-peak error is up to 0.85 mV from the chain's, because
+the input filter of the write loop cancels most of the curvature term that the model is built on.
 
 ``make yield`` draws 2,000 channels at ss_cold from the untrimmed offsets and DAC steps of the trim
 bench's 40 mismatch samples and runs the search through the model. ``make spectrum`` passes a 20 keV
-line in silicon (5,479 electrons, Fano factor 0.115) through the model's gain, the noise bench's ENC,
-the threshold and the chain's held-peak error. Their last results, with the commit that made them:
+line in silicon (5,479 electrons, Fano factor 0.115) through the model's gain, ENC and held-peak
+error from the model bench at tt, and the threshold. Their last results, with the commit that made them:
 
 .. include:: calibration_yield.txt
    :literal:
