@@ -67,6 +67,29 @@ Model without the resistors' capacitance
    Fix: the resistors' end capacitances, measured in the bench's element run, load those nodes.
    The error is then 2.33 / 1.04 / 2.81%.
 
+Model's noise fit at the charge amplifier
+   Symptom: the model bench at tt (schematic) fitted to the noise at the charge amplifier's output
+   read 40.7 e against the chain's 78.5 e, with a negative 1/f term.
+   Cause: stages 1 and 2 add about 60 e in quadrature, and a bump from 10 to 100 kHz pulled the fit.
+   Fix: the fit takes the noise at vsh referred to the input, 1 kHz to 2 MHz: 77.07 e against
+   78.54 e.
+
+Model's hold run fell back to tracking
+   Symptom: operating points of the drawn core with the latch's nodesets held at 10 mV, but a DC
+   step of 1 mV or a point at 460 mV fell back to tracking (tt, schematic control).
+   Cause: the phase latches have two DC states, and gmin stepping drops the nodesets.
+   Fix: the hold run is an 18 us transient that arms and latches the detector and then steps the
+   forced level, with Gear integration, because the trapezoidal rule rang in the forcing source's
+   current (-7.5 pA at ss_cold against -0.14 pA with Gear).
+
+Model's held-peak error against the chain
+   Symptom: the model's held-peak error is up to 0.85 mV from the chain's (ss_cold, 0.5 fC,
+   schematic with the extracted core).
+   Cause: the input filter of the write loop cancels the curvature term, so what is left does not
+   scale with amplitude times curvature; the latch's charge and the drop before the latch, which the
+   model leaves out, are the likely rest.
+   Fix: none. The figure is printed, not judged.
+
 Model's margin at ff_hot
    Symptom: 2.81% against the 3% of model_gain at ff_hot (same bench).
    Cause: the chain's slope from 0.5 to 1.5 fC carries the front end's compression of large
