@@ -1,20 +1,26 @@
 locus-peak hold droop
 .include $ROOT/spice/channel.spice
 
-.param t_release=125u clock_cycles=170
+.param t_release=125u clock_cycles=155
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
 .param ithr_leak=85n ithr_event={50n+ithr_leak} ithr_cal={2u+ithr_leak}
+.param t_small={t_release+19u} t_large={t_release+49u}
 
-.include $ROOT/bench/fixture.spi
+.include $ROOT/bench/fixture_events.spi
 
 * threshold: 2 uA through calibration, then low for the events
 ithr 0 ithr pwl(0 {ithr_cal} {t_release+16u} {ithr_cal} {t_release+17u} {ithr_event})
 
 * a small and a large event, each held with read low for 21 us, then read out
-iq1 0 in pwl(0 0 144u 0 144.001u 5n 144.01u 5n 144.011u 0)
-iq2 0 in pwl(0 0 174u 0 174.001u 200n 174.01u 200n 174.011u 0)
-vread read_source 0 pwl(0 0 168u 0 168.001u {vdd} 170u {vdd} 170.001u 0)
+iq1 0 in pwl(0 0 {t_small} 0 {t_small+1n} 5n {t_small+10n} 5n {t_small+11n} 0)
+iq2 0 in pwl(0 0 {t_large} 0 {t_large+1n} 200n {t_large+10n} 200n {t_large+11n} 0)
+vread read_source 0 pwl(0 0 {t_small+24u} 0 {t_small+24.001u} {vdd} {t_small+26u} {vdd} {t_small+26.001u} 0)
+
+* times for the control section
+.csparam t_small={t_small}
+.csparam t_large={t_large}
+.csparam t_stop={t_large+24u}
 
 .control
 * restore ngspice's default truncation tolerance
@@ -22,11 +28,13 @@ vread read_source 0 pwl(0 0 168u 0 168.001u {vdd} 170u {vdd} 170.001u 0)
 * and bridges, which makes a whole-channel run step about twice as finely as a block bench.
 set xtrtol=7
 save v(x1.xpd.hold) v(x1.vsh) v(vdd)
-tran 20n 198u 0 500n uic
-meas tran shaper_small max v(x1.vsh) from=144u to=150u
-meas tran shaper_large max v(x1.vsh) from=174u to=180u
-meas tran peak_small_at max_at v(x1.vsh) from=144u to=150u
-meas tran peak_large_at max_at v(x1.vsh) from=174u to=180u
+tran 20n $&t_stop 0 500n uic
+let small_to = t_small + 6u
+let large_to = t_large + 6u
+meas tran shaper_small max v(x1.vsh) from=$&t_small to=$&small_to
+meas tran shaper_large max v(x1.vsh) from=$&t_large to=$&large_to
+meas tran peak_small_at max_at v(x1.vsh) from=$&t_small to=$&small_to
+meas tran peak_large_at max_at v(x1.vsh) from=$&t_large to=$&large_to
 let small_start = peak_small_at + 1u
 let small_end = peak_small_at + 21u
 let large_start = peak_large_at + 1u

@@ -1,13 +1,13 @@
 locus-peak recovery from a 20 fC event
 .include $ROOT/spice/channel.spice
 
-.param t_release=125u clock_cycles=170
+.param t_release=125u clock_cycles=155
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
 .param ithr_leak=85n ithr_event={40n+ithr_leak} ithr_cal={2u+ithr_leak}
 .param t_big={t_release+19u} t_small={t_big+30u}
 
-.include $ROOT/bench/fixture.spi
+.include $ROOT/bench/fixture_events.spi
 
 * threshold: 2 uA through calibration, then low for the events
 ithr 0 ithr pwl(0 {ithr_cal} {t_release+16u} {ithr_cal} {t_release+17u} {ithr_event})

@@ -6,7 +6,7 @@ locus-peak idle power after calibration
 * carries that much more than the net threshold current.
 .param ithr_leak=85n ithr_event={50n+ithr_leak} ithr_cal={2u+ithr_leak}
 
-.include $ROOT/bench/fixture.spi
+.include $ROOT/bench/fixture_events.spi
 
 * threshold: 2 uA through calibration, then low
 ithr 0 ithr pwl(0 {ithr_cal} 141u {ithr_cal} 142u {ithr_event})

@@ -17,10 +17,25 @@ vrst rst_source 0 pwl(0 0 5u {vdd} {t_release} {vdd} {t_release+1n} 0
 rrst rst_source rst 50
 
 * clock through 50 Ohm during each search only
-vclock1 clk_source clk_a pulse(0 {vdd} {t_release-0.5u} 1n 1n 49n 100n 170)
-vclock2 clk_a clk_b pulse(0 {vdd} {t_again+t_width-0.5u} 1n 1n 49n 100n 90)
-vclock3 clk_b 0 pulse(0 {vdd} {t_last-0.5u} 1n 1n 49n 100n 170)
+* Each window is a behavioural source with 1 ns edges, and an XSPICE triangle oscillator at 20 MHz
+* puts a time point 0.5 ns after each crossing of mid-supply, as in the event benches' fixture.
+.param start1={t_release-0.5u} end1={start1+155*100n-25n} grid1={start1+155*100n-49n}
+.param start2={t_again+t_width-0.5u} end2={start2+90*100n-25n} grid2={start2+90*100n-49n}
+.param start3={t_last-0.5u} end3={start3+155*100n-25n} grid3={start3+155*100n-49n}
+bclock1 clk_source clk_a v = time > ({start1-25n}) && time < ({end1}) ? ({vdd/2})*(1+tanh(44*sin(({2*pi*1e7})*(time-({start1+0.5n}))))) : 0
+bclock2 clk_a clk_b v = time > ({start2-25n}) && time < ({end2}) ? ({vdd/2})*(1+tanh(44*sin(({2*pi*1e7})*(time-({start2+0.5n}))))) : 0
+bclock3 clk_b 0 v = time > ({start3-25n}) && time < ({end3}) ? ({vdd/2})*(1+tanh(44*sin(({2*pi*1e7})*(time-({start3+0.5n}))))) : 0
 rclk clk_source clk 50
+.model clock_grid_model triangle(cntl_array=[0 1] freq_array=[1 2e7] out_low=0 out_high=1 duty_cycle=0.5)
+vgrid_on1 grid_on1 0 pwl(0 0 {start1+1n} 0 {start1+1.001n} 1 {grid1} 1 {grid1+0.001n} 0)
+vgrid_on2 grid_on2 0 pwl(0 0 {start2+1n} 0 {start2+1.001n} 1 {grid2} 1 {grid2+0.001n} 0)
+vgrid_on3 grid_on3 0 pwl(0 0 {start3+1n} 0 {start3+1.001n} 1 {grid3} 1 {grid3+0.001n} 0)
+agrid1 grid_on1 clock_grid1 clock_grid_model
+agrid2 grid_on2 clock_grid2 clock_grid_model
+agrid3 grid_on3 clock_grid3 clock_grid_model
+rgrid1 clock_grid1 0 1meg
+rgrid2 clock_grid2 0 1meg
+rgrid3 clock_grid3 0 1meg
 
 .include $ROOT/bench/fixture_channel.spi
 
