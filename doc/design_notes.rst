@@ -1066,3 +1066,25 @@ restart 1,419 s). The machine's own speed moved at least part of that: afterward
 extracted ``peakhold`` run at tt and 2 fC on commit 3355edb took 173 s of ngspice's analysis time for
 the same 6,922 time points that had taken 125 s at commit 1161d11. The run time of CI therefore
 varies by tens of percent from one run to the next, and the 1,306 s above is one measurement.
+
+Clock breakpoints in the event benches
+   Symptom: a ``peakhold`` run at tt and 0.5 fC (commit 6f5461f, ngspice's own count) took 26,553
+   Newton iterations for 6,253 accepted points, and the 19 us of calibration took about half of them.
+   Edges of 10 ns instead of 1 ns saved only 6.5%.
+   Cause: every corner of a pulse source is a breakpoint, and ngspice cuts the step after a
+   breakpoint to a tenth of the gap to the next one, so each 100 ns clock period cost about 25 points
+   whatever the circuit did.
+   Fix: the event benches (``peakhold``, ``droop``, ``power``, ``overload``, ``pileup``,
+   ``idle_read``, ``restart``) take their clock from a behavioural source with 1 ns tanh edges, which
+   sets no breakpoints, and an XSPICE triangle oscillator at 20 MHz, switched on only while the clock
+   runs, puts a temporary breakpoint 0.5 ns after each crossing of mid-supply, where the logic sees
+   the edge (``bench/fixture_events.spi``). The clock stops five periods after the search's last
+   decision (155 periods). The channel bench keeps its pulse clock. On the schematic with the
+   extracted core, the held-error figures stayed within 0.01 mV (peakhold at tt and 0.5 fC 2.0007 mV,
+   overload at ss_cold 1.9192 mV, pileup at ff_hot 2.655 mV, idle_read at ff_hot 2.5236 mV) and
+   restart read the same word and 14.41 us; the six runs ran together in 4 minutes of wall time.
+   A start from an operating point with rst already high, as after a long reset, cut the
+   iterations further (peakhold 14,841 against 26,553) but was not taken: it leaves no charge on Cf
+   from the supply ramp, so at ss_cold the 20 fC event of ``overload`` no longer saturated the
+   charge amplifier (a 0.5 fC peak of 89.5 mV after it, against 27.9 mV), and the benches would no
+   longer test the least headroom that a legal reset leaves.
