@@ -2,9 +2,9 @@
 .subckt bias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf vdd vss
 
 * reference unit
-* The baseline reference, its buffer and the replicas run on private copies of the biases (nbias and
-* pbias). The shared lines vbn and vbp are separate diodes fed from these copies through drains, so
-* charge that another block puts on a shared line does not reach VBL.
+* The baseline reference, its buffer and the replicas' cascode gate run on private copies of the
+* biases (nbias and pbias). The shared lines vbn and vbp are separate diodes fed from these copies
+* through drains, so charge that another block puts on a shared line does not reach VBL.
 xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the vbn unit itself, gm/ID 17
 xrbn iref nbias vss sky130_fd_pr__res_high_po_0p35 l=2005.25 $ 2 MOhm, carries no DC current, res_high_po so that the filter follows temperature
 xcnbias vss nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7 pF, 5 us, settles within the reset
