@@ -50,10 +50,10 @@ xcvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58
 
 * charge amplifier replicas
 * The input device of the charge amplifier carries the fold resistor's current less the load's, so its
-* level moves with the resistor corner. Each reference is therefore a half-scale copy of csa_amp in
-* unity feedback, with the same devices, current densities and resistors, and it balances where the
-* charge amplifier's input does. The two copies share their cascode and load gate biases, so the noise
-* of those lines is common to both references.
+* level moves with the resistor corner. Each reference is therefore a three-quarter-scale copy of
+* csa_amp in unity feedback, with the same devices, current densities and resistors, and it balances
+* where the charge amplifier's input does. The two copies share their cascode and load gate biases, so
+* the noise of those lines is common to both references.
 xreplica1 vcsa_ref repcas repload vdd vss csa_replica
 xreplica2 vcsa_ref2 repcas repload vdd vss csa_replica
 xcref vdd vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9 pF, sets the replica loop's dominant pole
@@ -133,18 +133,40 @@ xbuffer blref vbl vbl nbias vdd vss vbl_buffer
 .subckt csa_replica out casgate loadgate vdd vss
 
 * input device
-xm1 fold out vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ half the charge amplifier's input device, same width bin
+xm1 fold out vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ three quarters of the charge amplifier's input device, about 7 kOhm at the output for stage 2's reference arm
 
 * folding node
-xrs_0 fold foldmid vss sky130_fd_pr__res_high_po_1p41 l=22.5 $ two copies of the fold resistor in series
-xrs_1 foldmid vss vss sky130_fd_pr__res_high_po_1p41 l=22.5
-xm3 drive casgate fold vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the charge amplifier's cascode
+* Every device is three quarters of its original and every resistor four thirds, made of whole copies,
+* so each width stays in the original's model bin and the end resistance of the poly scales exactly.
+xrs_a0 fold folda_1 vss sky130_fd_pr__res_high_po_1p41 l=22.5 $ fold resistor copies, three strings of four, 4/3 of its value
+xrs_a1 folda_1 folda_2 vss sky130_fd_pr__res_high_po_1p41 l=22.5
+xrs_a2 folda_2 folda_3 vss sky130_fd_pr__res_high_po_1p41 l=22.5
+xrs_a3 folda_3 vss vss sky130_fd_pr__res_high_po_1p41 l=22.5
+xrs_b0 fold foldb_1 vss sky130_fd_pr__res_high_po_1p41 l=22.5
+xrs_b1 foldb_1 foldb_2 vss sky130_fd_pr__res_high_po_1p41 l=22.5
+xrs_b2 foldb_2 foldb_3 vss sky130_fd_pr__res_high_po_1p41 l=22.5
+xrs_b3 foldb_3 vss vss sky130_fd_pr__res_high_po_1p41 l=22.5
+xrs_c0 fold foldc_1 vss sky130_fd_pr__res_high_po_1p41 l=22.5
+xrs_c1 foldc_1 foldc_2 vss sky130_fd_pr__res_high_po_1p41 l=22.5
+xrs_c2 foldc_2 foldc_3 vss sky130_fd_pr__res_high_po_1p41 l=22.5
+xrs_c3 foldc_3 vss vss sky130_fd_pr__res_high_po_1p41 l=22.5
+xm3 drive casgate fold vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three quarters of the cascode
 
 * degenerated cascode load
-xrd_0 vdd loadmid vss sky130_fd_pr__res_high_po_0p35 l=30 $ two copies of the load resistor in series
-xrd_1 loadmid loadsrc vss sky130_fd_pr__res_high_po_0p35 l=30
-xm4 load loadgate loadsrc vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=3 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ W/L of half the charge amplifier's xm4, in its width bin, which holds the load current within 1% of half at tt
-xm5 drive loadgate load vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ half the charge amplifier's xm5
+xrd_a0 vdd loada_1 vss sky130_fd_pr__res_high_po_0p35 l=30 $ load resistor copies, three strings of four, 4/3 of its value
+xrd_a1 loada_1 loada_2 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd_a2 loada_2 loada_3 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd_a3 loada_3 loadsrc vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd_b0 vdd loadb_1 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd_b1 loadb_1 loadb_2 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd_b2 loadb_2 loadb_3 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd_b3 loadb_3 loadsrc vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd_c0 vdd loadc_1 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd_c1 loadc_1 loadc_2 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd_c2 loadc_2 loadc_3 vss sky130_fd_pr__res_high_po_0p35 l=30
+xrd_c3 loadc_3 loadsrc vss sky130_fd_pr__res_high_po_0p35 l=30
+xm4 load loadgate loadsrc vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ three quarters of xm4
+xm5 drive loadgate load vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ three quarters of xm5
 
 * loop probe
 * The loop benches open the loop at this zero-volt source and inject at its drive side, so the source
