@@ -53,7 +53,8 @@ xcvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58
 * level moves with the resistor corner. Each reference is therefore a three-quarter-scale copy of
 * csa_amp in unity feedback, with the same devices, current densities and resistors, and it balances
 * where the charge amplifier's input does. The two copies share their cascode and load gate biases, so
-* the noise of those lines is common to both references.
+* the noise of those lines is common to both references. The baseline holder must absorb the offset
+* between the two copies at stage 1's output, about 1.6 mV sigma at tt.
 xreplica1 vcsa_ref repcas repload vdd vss csa_replica
 xreplica2 vcsa_ref2 repcas repload vdd vss csa_replica
 xcref vdd vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9 pF, sets the replica loop's dominant pole
