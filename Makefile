@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Crossed corners: each block's shortest benches, outside CI
 CROSSED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold,ss_rc_low,ff_rc_high,tt_rc_high,tt_rc_low
-CROSSED_BENCHES := bias_kick loop_vbl loop_replica loop_csa noise tail loop_shaper1 loop_shaper2 blh_mode loop_blh \
+CROSSED_BENCHES := bias_kick loop_vbl loop_csa noise tail loop_shaper1 loop_shaper2 blh_mode loop_blh \
 	disc_dc disc_tran loop_pd pd_write pd_alone
 
 .PHONY: all deps gmid logic logic-bench flow flow-picture channel layout layout-picture check tests crossed datasheet yield spectrum clean

@@ -2,9 +2,9 @@
 .subckt bias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf vdd vss
 
 * reference unit
-* The baseline reference, its buffer and the replicas' cascode gate run on private copies of the
-* biases (nbias and pbias). The shared lines vbn and vbp are separate diodes fed from these copies
-* through drains, so charge that another block puts on a shared line does not reach VBL.
+* The baseline reference, its buffer and the replicas run on private copies of the biases (nbias and
+* pbias). The shared lines vbn and vbp are separate diodes fed from these copies through drains, so
+* charge that another block puts on a shared line does not reach VBL.
 xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the vbn unit itself, gm/ID 17
 xrbn iref nbias vss sky130_fd_pr__res_high_po_0p35 l=2005.25 $ 2 MOhm, carries no DC current, res_high_po so that the filter follows temperature
 xcnbias vss nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7 pF, 5 us, settles within the reset
@@ -48,43 +48,32 @@ xmnvbpc2 line_s2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 
 xmpvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one vbp unit, gm/ID 14
 xcvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 5.6 pF, 0.4 us with the diode
 
-* charge amplifier replicas
-* The input device of the charge amplifier carries the fold resistor's current less the load's, so its
-* level moves with the resistor corner. Each reference is therefore a three-quarter-scale copy of
-* csa_amp in unity feedback, with the same devices, current densities and resistors, and it balances
-* where the charge amplifier's input does. The two copies share their cascode and load gate biases, so
-* the noise of those lines is common to both references. The baseline holder must absorb the offset
-* between the two copies at stage 1's output, about 1.6 mV sigma at tt.
-xreplica1 vcsa_ref repcas repload vdd vss csa_replica
-xreplica2 vcsa_ref2 repcas repload vdd vss csa_replica
-xcref vdd vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9 pF, sets the replica loop's dominant pole
+* charge amplifier input replica
+xmn2_0 vcsa_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four copies of two vbn units, 8 uA in all
+xmn2_1 vcsa_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2_2 vcsa_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2_3 vcsa_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2_0 vcsa_ref vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38 $ input device density, gm/ID 16, four copies for matching to the second replica
+xmp2_1 vcsa_ref vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38
+xmp2_2 vcsa_ref vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38
+xmp2_3 vcsa_ref vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38
+xcref vdd vcsa_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9 pF
+
+* second replica for the shaper's stage 2
+* The reference arm of stage 2 carries signal current, so it gets its own replica and leaves vcsa_ref,
+* which is stage 1's reference and the level of the Mf and Mz gates, undisturbed. The baseline holder
+* must absorb the offset between the two replicas at stage 1's output, and it can raise that output by
+* only 4 nA times R1. Each replica is therefore four copies of the 2 uA unit, which halves the offset
+* sigma to about 2.5 mV, and the copies keep the unit's exact size so that vcsa_ref still tracks the input.
+xmn2b_0 vcsa_ref2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies of the first replica
+xmn2b_1 vcsa_ref2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2b_2 vcsa_ref2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2b_3 vcsa_ref2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2b_0 vcsa_ref2 vcsa_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38 $ copies of the first replica
+xmp2b_1 vcsa_ref2 vcsa_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38
+xmp2b_2 vcsa_ref2 vcsa_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38
+xmp2b_3 vcsa_ref2 vcsa_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.9 l=0.5 ad=1.71 as=1.71 pd=12.38 ps=12.38
 xcref2 vdd vcsa_ref2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9 pF
-
-* replica cascode gate
-xmrcas repbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit
-xmrcasd repbias repbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of the charge amplifier's xm8, folding node at 0.17 V
-xrrcas repbias repcas vss sky130_fd_pr__res_high_po_0p35 l=500.59 $ 500 kOhm, res_high_po so that the filter follows temperature
-xcrcas vss repcas vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 pF, 3 us, the fold current moves by the gate noise over the fold resistor
-
-* replica load gate
-* The load reference repeats the charge amplifier's own, ten copies of its load resistor fed from the
-* shared vbn line. The 300 kOhm string turns a 3% error of the unit current into 15 mV on the gate, and
-* vbn's unit differs from nbias's by that much at tt, so the replica takes the same line as the charge
-* amplifier.
-xrrl_0 vdd reprs_1 vss sky130_fd_pr__res_high_po_0p35 l=30 $ copy of the load resistor, 300 kOhm in all
-xrrl_1 reprs_1 reprs_2 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrrl_2 reprs_2 reprs_3 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrrl_3 reprs_3 reprs_4 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrrl_4 reprs_4 reprs_5 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrrl_5 reprs_5 reprs_6 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrrl_6 reprs_6 reprs_7 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrrl_7 reprs_7 reprs_8 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrrl_8 reprs_8 reprs_9 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrrl_9 reprs_9 reprs vss sky130_fd_pr__res_high_po_0p35 l=30
-xmrl repgate repgate reprs vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the charge amplifier's xm6
-xmrls repgate vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit
-xrrl repgate repload vss sky130_fd_pr__res_high_po_0p35 l=2005.25 $ 2 MOhm
-xcrl vdd repload vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 pF, 4 us
 
 * picoampere reference
 xmp3 pico pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 43 nA, gm/ID 8
@@ -130,51 +119,6 @@ xcbl vss blref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 
 xbuffer blref vbl vbl nbias vdd vss vbl_buffer
 
 .ends bias
-
-.subckt csa_replica out casgate loadgate vdd vss
-
-* input device
-xm1 fold out vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ three quarters of the charge amplifier's input device, about 7 kOhm at the output for stage 2's reference arm
-
-* folding node
-* Every device is three quarters of its original and every resistor four thirds, made of whole copies,
-* so each width stays in the original's model bin and the end resistance of the poly scales exactly.
-xrs_a0 fold folda_1 vss sky130_fd_pr__res_high_po_1p41 l=22.5 $ fold resistor copies, three strings of four, 4/3 of its value
-xrs_a1 folda_1 folda_2 vss sky130_fd_pr__res_high_po_1p41 l=22.5
-xrs_a2 folda_2 folda_3 vss sky130_fd_pr__res_high_po_1p41 l=22.5
-xrs_a3 folda_3 vss vss sky130_fd_pr__res_high_po_1p41 l=22.5
-xrs_b0 fold foldb_1 vss sky130_fd_pr__res_high_po_1p41 l=22.5
-xrs_b1 foldb_1 foldb_2 vss sky130_fd_pr__res_high_po_1p41 l=22.5
-xrs_b2 foldb_2 foldb_3 vss sky130_fd_pr__res_high_po_1p41 l=22.5
-xrs_b3 foldb_3 vss vss sky130_fd_pr__res_high_po_1p41 l=22.5
-xrs_c0 fold foldc_1 vss sky130_fd_pr__res_high_po_1p41 l=22.5
-xrs_c1 foldc_1 foldc_2 vss sky130_fd_pr__res_high_po_1p41 l=22.5
-xrs_c2 foldc_2 foldc_3 vss sky130_fd_pr__res_high_po_1p41 l=22.5
-xrs_c3 foldc_3 vss vss sky130_fd_pr__res_high_po_1p41 l=22.5
-xm3 drive casgate fold vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three quarters of the cascode
-
-* degenerated cascode load
-xrd_a0 vdd loada_1 vss sky130_fd_pr__res_high_po_0p35 l=30 $ load resistor copies, three strings of four, 4/3 of its value
-xrd_a1 loada_1 loada_2 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrd_a2 loada_2 loada_3 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrd_a3 loada_3 loadsrc vss sky130_fd_pr__res_high_po_0p35 l=30
-xrd_b0 vdd loadb_1 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrd_b1 loadb_1 loadb_2 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrd_b2 loadb_2 loadb_3 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrd_b3 loadb_3 loadsrc vss sky130_fd_pr__res_high_po_0p35 l=30
-xrd_c0 vdd loadc_1 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrd_c1 loadc_1 loadc_2 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrd_c2 loadc_2 loadc_3 vss sky130_fd_pr__res_high_po_0p35 l=30
-xrd_c3 loadc_3 loadsrc vss sky130_fd_pr__res_high_po_0p35 l=30
-xm4 load loadgate loadsrc vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ three quarters of xm4
-xm5 drive loadgate load vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ three quarters of xm5
-
-* loop probe
-* The loop benches open the loop at this zero-volt source and inject at its drive side, so the source
-* must stay in series with the output.
-vloop drive out dc 0
-
-.ends csa_replica
 
 .subckt vbl_buffer inp inn out vbn vdd vss
 
