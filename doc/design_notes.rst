@@ -1036,7 +1036,21 @@ input device's current comes from the poly resistors of the fold and the load. S
 away from the input at the resistor corners, more so at high resistance. The weak-inversion Mz copies
 then conduct about exp(dV/UT) times Mf's share, and the pole-zero cancellation leaves a slow undershoot
 with Mf's time constant. The fix is a replica whose current follows the same resistors, a scaled copy
-of the charge amplifier's own amplifier for example. It is not made yet.
+of the charge amplifier's own amplifier for example.
+
+That fix was made on a branch (helper-replica, commit 571e365) and taken back before it landed.
+vcsa_ref and vcsa_ref2 became three-quarter-scale copies of the charge amplifier's amplifier in unity
+feedback, each with a loop probe and a bench (loop_replica, 88.8 and 89.0 deg). On the schematic the
+replica then sat 0.26 to 0.28 mV above the amplifier's input at five corners, vcsa - blh fell to
+within 1.7 mV everywhere, and ``tail`` read at most 0.69 mV at all nine corners (0.69 at ff_rc_high,
+0.28 at ff_cold). ENC fell to 72.8 to 82.2 e, the offset between the two references from 2.38 to
+1.60 mV sigma, and the channel's gain read 184.9 and 219.4 mV/fC at ss_cold and ff_hot. It cost
+31.5 uA (0.245 mW for the transistors at tt). But the ``model`` bench at ff_hot then read a front-end
+closed-loop gain of 0.851 instead of 0.978 from its AC sweep, and model_gain missed at 15.9%: the AC
+transfer from vcsa to s1 fell by 13 to 17% from 10 kHz to 1 MHz while the chain's transient gain did
+not move (219.2 mV/fC), and the Mf and Mz gate line vgf followed vcsa by 10.5% in AC instead of
+6.7%. The cause was not found in the time left, so the row would have failed; the change waits on
+its branch for that cause.
 
 Run time
 --------
