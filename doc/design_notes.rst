@@ -1050,7 +1050,12 @@ closed-loop gain of 0.851 instead of 0.978 from its AC sweep, and model_gain mis
 transfer from vcsa to s1 fell by 13 to 17% from 10 kHz to 1 MHz while the chain's transient gain did
 not move (219.2 mV/fC), and the Mf and Mz gate line vgf followed vcsa by 10.5% in AC instead of
 6.7%. The cause was not found in the time left, so the row would have failed; the change waits on
-its branch for that cause.
+its branch for that cause. On the way there, the first half-scale replica sat 2.9 to 4.7 mV below
+the input (operating point, schematic): its load reference took its unit current from the private
+nbias, whose unit differs from vbn's by about 3%, and the 300 kOhm string turned that into 15 mV on
+the load gate; once it took vbn, the halved load device still fell in another width bin of the kit's
+model than the 10 um original, 1.3 to 3% off in current. Three-quarter scale kept every width in its
+original's bin, which also brought vcsa_ref2's impedance at 100 kHz from 10.3 kOhm back to 6.9 kOhm.
 
 Run time
 --------
@@ -1102,3 +1107,13 @@ Clock breakpoints in the event benches
    from the supply ramp, so at ss_cold the 20 fC event of ``overload`` no longer saturated the
    charge amplifier (a 0.5 fC peak of 89.5 mV after it, against 27.9 mV), and the benches would no
    longer test the least headroom that a legal reset leaves.
+
+Clock source edges early and half lost
+   Symptom: in stand-alone decks of the new clock source alone (no channel, no corner), the edges
+   crossed mid-supply 1 ns early, and a 10 MHz triangle oscillator set a temporary breakpoint at only
+   one edge of each clock period.
+   Cause: a brace term such as ``{a+b}`` inside the behavioural source's expression was substituted
+   without parentheses; and the triangle crosses its threshold once per period in the direction
+   that sets the breakpoint.
+   Fix: every brace term in the expression is parenthesised, and the triangle runs at 20 MHz, twice
+   the clock.
