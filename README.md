@@ -45,7 +45,8 @@ from the release of the short to cal_done, a window of about 102 us for a 120 us
 14.4 us for a pulse W us wide), because a photon in that window moves the baseline that the search
 trims against. If rst rises again within about 50 us of its previous fall, the short does not act
 again and the whole pulse must be free of charge. These figures come from the start-up bench
-(`frontend_startup`) in the whole run of commit 9e3fadd, on the schematic at tt, ss_cold and ff_hot.
+(`frontend_startup`) in the whole runs of commits 9e3fadd and 7b0ffed, on the schematic at tt, ss_cold
+and ff_hot.
 
 Raise read after flag. pdo is connected only once the peak is held, so a read raised with flag waits
 for the peak. For a 400 mV peak pdo is within 1 mV of its final value 1.43 to 1.54 us after flag
@@ -54,53 +55,47 @@ cut of the detector (2.7 us for 0.05 fC) and have not been measured with the pre
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 9e3fadd. The
-peak detector's analog core (`peakdet_core`) is simulated from its drawn layout, extracted with
-capacitance only; its phase control (`peakdet_ctrl`, not drawn yet) and every other block are
-simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst
-is over the three corners unless the row names fewer. Rows that are not met are listed, with their
-cause, in `signoff/pending`.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 7b0ffed, 8 cores,
+empty HOME (`build/signoff/*/spec/table.md` of that run). The peak detector's analog core
+(`peakdet_core`) is simulated from its drawn layout, extracted with capacitance only, wherever a bench
+includes the whole channel or the core; its phase control (`peakdet_ctrl`, not drawn yet) and every
+other block are simulated from their schematics with estimated wire loads. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+Worst is over the three corners unless the row names fewer. The full table, every row with its basis,
+is in `doc/datasheet.rst`; rows that are not met are listed, with their cause, in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| ENC at 200 fF, 1 us (noise) | at most 150 e rms | 86.7 e rms | ff_hot | met (stretch 100 e met) |
-| Charge gain at the held output, whole channel with the logic (channel) | 170 to 230 mV/fC | 196.7 mV/fC | tt | met |
-| Charge gain at every corner (channel) | 170 to 230 mV/fC | 178.8 at ss_cold, 218.6 at ff_hot | | met (8.8 mV/fC from the limit at ss_cold) |
+| ENC at 200 fF, 1 us (noise, .noise estimate) | at most 150 e rms | 89.4 e rms | ff_hot | met (stretch 100 e met) |
+| Charge gain at the held output, whole channel with the logic (channel) | 170 to 230 mV/fC | 199.4 mV/fC | tt | met |
+| Charge gain at every corner (channel) | 170 to 230 mV/fC | 183.7 at ss_cold, 218.7 at ff_hot | | met, at least 11.3 mV/fC inside |
 | Calibration time after reset release (channel) | at most 20 us | 14.5 us | tt | met |
 | Trimmed threshold error (channel) | at most 0.01 fC | 0.0014 fC | tt | met |
-| Trim yield, 40 mismatch samples (trim) | at least 95% | 100% | ss_cold | met |
+| Trim yield, 40 mismatch samples (trim, through the model) | at least 95% | 100% | ss_cold | met |
 | Held peak against the shaper peak at 0.05, 0.5 and 2 fC (peakhold) | at most 5 mV | 2.53 mV | ff_hot, 0.5 fC | met (stretch 2 mV missed) |
-| Held peak over 10 mismatch samples at 1.62 V (peakhold) | at most 5 mV | 2.28 mV | tt, 0.5 fC, sample 6 | met |
-| Hold droop over 20 us (droop) | at most 2 mV | 0.31 mV | ff_hot | met |
-| Power after calibration (power) | at most 0.35 mW | 0.188 mW | tt | met |
-| Loop phase margins: CSA, shaper 1, shaper 2, BLH, PD buffer, VBL buffer | at least 45 deg | 102.9, 57.4, 60.3, 75.4, 47.4, 86.5 deg | | met |
-| Gain at the passive corners with typical transistors (capgain) | 170 to 230 mV/fC | 181.4 (high), 215.3 (low) mV/fC | tt | met |
-| Peaking time (noise) | 0.95 to 1.05 us at tt | 0.998 us | tt | met |
-| Shaper output 5 us after a 2 fC peak (tail) | at most 1 mV | 0.65 mV | ss_cold | met |
-| BLH fast-mode ratio (blh_mode) | 18 to 22 | 21.5 | ss_cold | met |
-| Baseline at the end of the search against 500 us later (frontend_startup) | at most 0.3 mV | 0.078 mV; 0.22 mV over 4 mismatch samples | ss_cold; tt | met |
-| Cf short released before rst falls (frontend_startup) | at least 30 us | 87.2 us | ss_cold | met |
-| Offset before and after trim (trim, stretch) | 23 mV, 0.75 mV | 14.3 mV (3 sigma), 0.71 mV | ss_cold | met |
-| Trip shift from 2 uA of ithr during calibration (disc_dc) | at most 0.1 mV | below 0.001 mV | ff_hot | met |
-| Comparator delay at 5 mV overdrive (disc_tran) | at most 100 ns | 79.7 ns | ff_hot | met |
-| VBL moved by 100 fC on a shared bias line (bias_kick) | at most 0.5 mV | 0.12 mV | ff_hot | met |
-| PD write loop phase margin, down to 3 nA (pd_write) | at least 45 deg | 18.1 deg | ff_hot | not met |
-| PD write overshoot and read offset (pd_write) | 3 mV, 0.5 mV | 0.44 mV, 0.43 mV | ss_cold, ff_hot | met |
-| Chold lost between the peak and the latch (pd_alone) | at most 0.5 mV | 0.28 mV | ss_cold, 400 mV | met |
-| PD with flag high at cal_done, and read raised on flag (pd_cases) | at most 5 mV | 1.97 mV, 2.50 mV | ss_cold, ff_hot | met |
-| Chold above the input after the return from a read (pd_cases) | 0 to 50 mV | 4.3 to 7.4 mV | tt, ss_cold | met |
-| 0.5 fC event 30 us after a 20 fC event (overload) | at most 5 mV | 2.47 mV | ff_hot | met |
-| First of two events 4 us apart held (pileup) | at most 5 mV | 2.65 mV | ff_hot | met |
-| Read with no event: pdo moved, next event held (idle_read) | 10 mV, 5 mV | 0.91 mV, 2.53 mV | ss_cold, ff_hot | met |
+| Held peak over 10 mismatch samples at 1.62 V (peakhold) | at most 5 mV | 2.28 mV | tt, 0.5 fC, sample 7 | met |
+| Hold droop over 20 us (droop) | at most 2 mV | 0.27 mV | ff_hot | met |
+| Power after calibration, transistors and logic (power) | at most 0.35 mW | 0.202 mW (0.188 + 0.014 from the flow) | tt | met |
+| Model's held gain against the transistors (model) | within 3% | 2.81% | ff_hot | met |
+| Loop phase margins: CSA, shaper 1, shaper 2, BLH, PD buffer, VBL buffer | at least 45 deg | 103.6, 60.4, 73.1, 74.9, 47.4, 86.6 deg | | met |
+| Logic bench in Icarus and Verilator, reset unknowns (logic) | 0 | 0, 0, 0 | RTL | met |
+| Routed logic: violations, setup and hold slack slow / fast with 5% derate (flow) | 0, at least 0 ns | 0; 9.26 / 0.68 ns; 9.69 / 0.21 ns | | met |
+| Gain at the passive corners with typical transistors (capgain) | 170 to 230 mV/fC | 185.4 (high), 213.9 (low) mV/fC | tt | met |
+| Peaking time (noise) | 0.95 to 1.05 us at tt | 1.036 us | tt | met |
+| Shaper output 5 us after a 2 fC peak (tail) | at most 1 mV | 0.49 mV | ss_cold | met |
+| Baseline at the end of the search against 500 us later (frontend_startup) | at most 0.3 mV | 0.082 mV; 0.12 mV over 4 mismatch samples | ss_cold; tt | met |
+| PD write loop phase margin, down to 3 nA (pd_write, schematic core) | at least 45 deg | 18.1 deg | ff_hot | not met (three attempts) |
+| 0.5 fC event 30 us after a 20 fC event (overload) | at most 5 mV | 2.49 mV | ff_hot | met |
+| First of two events 4 us apart held (pileup) | at most 5 mV | 2.66 mV | ff_hot | met |
+| Read with no event: pdo moved, next event held (idle_read) | 10 mV, 5 mV | 0.70 mV, 2.52 mV | ff_hot | met |
 | Reset in the middle of the search: trim word change, calibration time (restart) | 0 codes, 20 us | 0, 14.4 us | | met |
 
-The drawn core alone (`signoff/peakdet.toml`) holds semi-Gaussian pulses of 10, 100 and 400 mV
-within 2.50 mV at the three corners on its extraction (774.7 fF of wiring, 26,763 um2), and passes
-Magic and KLayout DRC and netgen LVS; its layout fault is caught by LVS. The model, the logic's
-self-checking bench and the OpenROAD flow are not built, so their rows (model_gain, logic_icarus,
-logic_verilator, logic_reset and the five flow rows) have no figure yet. The whole `.ci/run` took
-1,306 s on 8 cores.
+The drawn core alone (`signoff/peakdet.toml`) holds semi-Gaussian pulses of 10, 100 and 400 mV within
+2.50 mV at the three corners on its extraction (26,763 um2), and passes Magic and KLayout DRC and
+netgen LVS. All four planted faults are caught: Cf drawn at half area (gain_cap_high), C1 drawn with
+eight units (the model's gain window), the search left running after cal_done (logic bench) and a
+missing via in the core's layout (LVS). The whole `.ci/run` took 2,322 s, over the 30 minutes aimed
+at; the machine's speed moves it by tens of percent (see `signoff/pending`, ci-time).
 
 ## Using it
 
