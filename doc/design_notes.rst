@@ -1086,6 +1086,14 @@ extracted ``peakhold`` run at tt and 2 fC on commit 3355edb took 173 s of ngspic
 the same 6,922 time points that had taken 125 s at commit 1161d11. The run time of CI therefore
 varies by tens of percent from one run to the next, and the 1,306 s above is one measurement.
 
+The whole ``.ci/run`` on a clean clone of commit 7b0ffed, with the model, logic and flow benches
+and the clock change below, took 2,322 s with 8 cores and an empty HOME: the flow about 100 s before
+signoff, ``signoff run signoff/channel.toml`` 2,100 s (170 simulations, 12,701 s of simulation;
+peakhold 5,774 s, channel 1,815 s, restart 1,027 s, model 281 s; the three faults 168 s) and
+``signoff/peakdet.toml`` 80 s. The channel bench alone took 1,815 s against 733 s in the run of
+commit 9e3fadd and 1,939 s in that of 9fbe044 with the same deck, so the machine ran at about the
+speed of the slower of those two days. ci-time stays in ``signoff/pending``.
+
 Clock breakpoints in the event benches
    Symptom: a ``peakhold`` run at tt and 0.5 fC (commit 6f5461f, ngspice's own count) took 26,553
    Newton iterations for 6,253 accepted points, and the 19 us of calibration took about half of them.
