@@ -38,7 +38,7 @@ logic-bench:
 
 # Calibration logic through the stock OpenROAD flow
 FLOW_CORES ?= 2
-FLOW_SOURCES := rtl/cal.sv flow/run.sh flow/config.mk flow/cal.sdc flow/activity.sv flow/power.tcl
+FLOW_SOURCES := rtl/cal.sv flow/run.sh flow/config.mk flow/cal.sdc flow/activity.sv flow/power.tcl flow/load.tcl
 
 flow: build/flow/power_typical.rpt
 

@@ -172,9 +172,11 @@ the logic's synchroniser and the comparator's hysteresis, which is off during th
 bench fits, at each corner, the white, 1/f and parallel noise coefficients to a .noise run of the
 chain at the shaper output, the hold node's leakage from a run of the drawn core holding a peak, and
 the write loop's lead from the chain's events, and prints the model's ENC, droop and held-peak error
-beside the chain's own. Those are printed figures only: the model's ENC is within 4% of the chain's,
-its droop counts DC leakage alone, and its held-peak error is up to 0.85 mV from the chain's, because
-the input filter of the write loop cancels most of the curvature term that the model is built on.
+beside the chain's own. Those are printed figures only. In the whole run of commit 7b0ffed the
+model's ENC read 77.1 / 72.7 / 85.4 e against the chain's 78.5 / 73.5 / 88.8 e at tt / ss_cold /
+ff_hot (within 4%); its droop, 0.002 to 0.006 mV, counts DC leakage alone; and its held-peak error at
+0.5 fC read 1.15 mV at ss_cold against the chain's 2.01 mV, because the input filter of the write
+loop cancels most of the curvature term that the model is built on.
 
 ``make yield`` draws 2,000 channels at ss_cold from the untrimmed offsets and DAC steps of the trim
 bench's 40 mismatch samples and runs the search through the model. ``make spectrum`` passes a 20 keV
@@ -201,14 +203,17 @@ Estimates and what is not met
   25 C), with the toggles of a simulation of the search itself from reset release to cal_done, and
   is added to the transistors' figure in the power row. The idle logic after cal_done draws less, so
   the sum is an upper bound.
-- The write loop's phase margin towards zero charging current (pd_write_margin) is not met: 18 to
-  20 deg against 45 deg at 3 nA, with 43 deg at 0.1 uA and at least 50 deg from 0.3 uA up. The loop has
+- The write loop's phase margin towards zero charging current (pd_write_margin) is not met: 18.1 to
+  20.5 deg against 45 deg at 3 nA (``pd_write``, schematic of the detector core, whole run of commit
+  7b0ffed), with 42.7 deg at 0.1 uA and at least 49.8 deg from 0.3 uA up at ff_hot (extracted core,
+  scratch runs of commit 32da3b2). The loop has
   no gain at zero net charging current, and the held-peak rows, which depend on it, are met. Three
   attempts are recorded in the design notes.
 - At crossed corners outside the specification's three (ff process at 85 C with resistors and
-  capacitors high, and ff at -20 C), the shaper's output 5 us after a 2 fC peak is 2.5 and 1.2 mV from
-  the baseline against the 1 mV of the tail row. The cause is the reference replica of the charge
-  amplifier's input (design notes, Crossed corners).
+  capacitors high, and ff at -20 C), the shaper's output 5 us after a 2 fC peak is 2.49 and 1.19 mV
+  from the baseline against the 1 mV of the tail row (``tail`` in bench/crossed.toml, schematic,
+  commit 6f5461f). The cause is the reference replica of the charge amplifier's input (design notes,
+  Crossed corners).
 - The held-peak stretch goal of 2 mV is missed at some charges; the binding 5 mV row is met.
 
 Typical curves

@@ -1,12 +1,7 @@
 # Routed logic power during the search
 
-# Load the routed netlist with the typical Liberty
-read_liberty $::env(FLOW_LIBERTY)
-read_verilog $::env(FLOW_NETLIST)
-link_design cal
-read_spef $::env(FLOW_SPEF)
-read_sdc $::env(FLOW_SDC)
-set_propagated_clock [all_clocks]
+# Load the routed netlist
+source [file join [file dirname [info script]] load.tcl]
 
 # Annotate the search's toggles from the gate-level run
 read_vcd -scope cal_activity/dut $::env(FLOW_VCD)

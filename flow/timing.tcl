@@ -1,12 +1,7 @@
 # Routed logic timing at one corner
 
-# Load the routed netlist with one Liberty
-read_liberty $::env(FLOW_LIBERTY)
-read_verilog $::env(FLOW_NETLIST)
-link_design cal
-read_spef $::env(FLOW_SPEF)
-read_sdc $::env(FLOW_SDC)
-set_propagated_clock [all_clocks]
+# Load the routed netlist
+source [file join [file dirname [info script]] load.tcl]
 
 # Hold the 5% derate whatever the SDC sets
 set_timing_derate -early 0.95

@@ -9,11 +9,19 @@ import numpy as np
 from model import channel, measure, rawfile
 from scripts.spicerun import MeasurementError, figures, run
 
+ROOT = Path(__file__).resolve().parent.parent
 CHARGES_FC = (0.5, 1.5)
 EVENT_US = (3.0, 11.0)
 READ_US = (6.5, 14.5)
 READ_WIDTH_US = 1.0
 STOP_US = READ_US[-1] + READ_WIDTH_US
+DETECTOR = [
+    "xpd vsh pdo pd_out pd_fb pd_cy pd_abvn pd_snk pd_trk pd_boost pd_ret pd_gsn pd_gsnb pd_con pd_conb"
+    " pd_gvs pd_fbon pd_fbonb pd_rden pd_rdenb vbn pd_vnl pd_vpl vdd 0 peakdet_core",
+    "xpdc flag cal_done read pd_rst pd_out pd_fb pd_cy pd_abvn pd_snk pd_trk pd_boost pd_ret pd_gsn"
+    " pd_gsnb pd_con pd_conb pd_gvs pd_fbon pd_fbonb pd_rden pd_rdenb pd_vnl pd_vpl vdd 0 peakdet_ctrl",
+    "cpdo pdo 0 1p",
+]
 SHAPER_PORTS = ["vcsa", "vcsa_ref", "vcsa_ref2", "vgf", "blh", "vsh", "vbl", "vbn", "vbp", "vdd", "vss"]
 CSA_PORTS = ["in", "vcsa", "vgf", "vbn", "vbp", "rst", "vdd", "vss"]
 SHAPER_NODES = ["s1", "mid", "plus", "minus"]
@@ -54,6 +62,15 @@ def subcircuit(netlist, name):
         parameters = dict(field.split("=", 1) for field in fields if "=" in field)
         elements.append((plain[0].lower(), plain[1:-1], plain[-1].lower(), parameters))
     return ports, elements
+
+
+def channel_wire_loads():
+    """The estimated wire loads of spice/channel.spice, with vss as ground."""
+    path = ROOT / "spice" / "channel.spice"
+    loads = [line.split("$")[0].split() for line in path.read_text().split("\n") if line.startswith("cw_")]
+    if not loads:
+        raise MeasurementError(f"{path} has no wire loads")
+    return [" ".join(fields).replace(" vss ", " 0 ") for fields in loads]
 
 
 def chain_deck(header, netlist, vdd):
@@ -114,20 +131,10 @@ def chain_deck(header, netlist, vdd):
         "xshaper vcsa vcsa_ref vcsa_ref2 vgf blh vsh vbl vbn vbp vdd 0 shaper",
         "xblh vsh vbl blref rst blh vbn vbp vdd 0 blh",
         "xdisc vsh vbl ithr trim4 trim3 trim2 trim1 trim0 cal_done flag vbn vbp vdd 0 disc",
-        "xpd vsh pdo pd_out pd_fb pd_cy pd_abvn pd_snk pd_trk pd_boost pd_ret pd_gsn pd_gsnb pd_con pd_conb"
-        " pd_gvs pd_fbon pd_fbonb pd_rden pd_rdenb vbn pd_vnl pd_vpl vdd 0 peakdet_core",
-        "xpdc flag cal_done read pd_rst pd_out pd_fb pd_cy pd_abvn pd_snk pd_trk pd_boost pd_ret pd_gsn"
-        " pd_gsnb pd_con pd_conb pd_gvs pd_fbon pd_fbonb pd_rden pd_rdenb pd_vnl pd_vpl vdd 0 peakdet_ctrl",
-        "cpdo pdo 0 1p",
+        *DETECTOR,
         "",
-        "* wire loads of the channel",
-        "cw_in in 0 30f",
-        "cw_vcsa vcsa 0 15f",
-        "cw_blh blh 0 10f",
-        "cw_vsh vsh 0 40f",
-        "cw_vbl vbl 0 60f",
-        "cw_flag flag 0 20f",
-        "cw_pdo pdo 0 20f",
+        "* wire load estimates of the channel, taken from its top cell",
+        *channel_wire_loads(),
         "",
         "* rail clamps and operating point guess, as in the noise bench",
         ".model rail_clamp d is=1e-30 n=1 cjo=0",
@@ -212,11 +219,7 @@ def hold_deck(header, netlist, vdd, baseline):
         "vread read_source 0 0",
         "rread read_source read 50",
         "",
-        "xpd vsh pdo pd_out pd_fb pd_cy pd_abvn pd_snk pd_trk pd_boost pd_ret pd_gsn pd_gsnb pd_con pd_conb"
-        " pd_gvs pd_fbon pd_fbonb pd_rden pd_rdenb vbn pd_vnl pd_vpl vdd 0 peakdet_core",
-        "xpdc flag cal_done read pd_rst pd_out pd_fb pd_cy pd_abvn pd_snk pd_trk pd_boost pd_ret pd_gsn"
-        " pd_gsnb pd_con pd_conb pd_gvs pd_fbon pd_fbonb pd_rden pd_rdenb pd_vnl pd_vpl vdd 0 peakdet_ctrl",
-        "cpdo pdo 0 1p",
+        *DETECTOR,
         "",
     ]
 
