@@ -1092,7 +1092,9 @@ signoff, ``signoff run signoff/channel.toml`` 2,100 s (170 simulations, 12,701 s
 peakhold 5,774 s, channel 1,815 s, restart 1,027 s, model 281 s; the three faults 168 s) and
 ``signoff/peakdet.toml`` 80 s. The channel bench alone took 1,815 s against 733 s in the run of
 commit 9e3fadd and 1,939 s in that of 9fbe044 with the same deck, so the machine ran at about the
-speed of the slower of those two days. ci-time stays in ``signoff/pending``.
+speed of the slower of those two days. A second whole run on a clean clone of commit 34a9c02,
+whose changes touch only the model bench's and the flow's scripts, took 2,040 s (``signoff run
+signoff/channel.toml`` 1,803 s, 9,973 s of simulation). ci-time stays in ``signoff/pending``.
 
 Clock breakpoints in the event benches
    Symptom: a ``peakhold`` run at tt and 0.5 fC (commit 6f5461f, ngspice's own count) took 26,553

@@ -94,8 +94,10 @@ The drawn core alone (`signoff/peakdet.toml`) holds semi-Gaussian pulses of 10, 
 2.50 mV at the three corners on its extraction (26,763 um2), and passes Magic and KLayout DRC and
 netgen LVS. All four planted faults are caught: Cf drawn at half area (gain_cap_high), C1 drawn with
 eight units (the model's gain window), the search left running after cal_done (logic bench) and a
-missing via in the core's layout (LVS). The whole `.ci/run` took 2,322 s, over the 30 minutes aimed
-at; the machine's speed moves it by tens of percent (see `signoff/pending`, ci-time).
+missing via in the core's layout (LVS). The whole `.ci/run` took 2,322 s, and 2,040 s on a clean clone of
+commit 34a9c02, which changed only how the model bench and the flow's scripts are written; both are
+over the 30 minutes aimed at, and the machine's speed moves the time by tens of percent (see
+`signoff/pending`, ci-time).
 
 ## Using it
 
