@@ -16,7 +16,7 @@ csensor in 0 200f
 ileak 0 in 1p
 
 * front end
-xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf vdd 0 bias
+xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf rst vdd 0 bias
 xcsa in vcsa vgf vbn vbp rst vdd 0 csa
 xshaper vcsa vcsa_ref vcsa_ref2 vgf blh vsh vbl vbn vbp vdd 0 shaper
 xblh vsh vbl blref rst blh vbn vbp vdd 0 blh

@@ -21,7 +21,7 @@ rrst rst_source rst 50
 itest 0 blh pwl(0 0 10u 0 10.01u 0.5n 300u 0.5n 300.01u 0)
 
 * front end and baseline holder
-xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf vdd 0 bias
+xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf rst vdd 0 bias
 * The charge amplifier's own reset is held low, so the baseline shows the holder's mode change alone.
 xcsa in vcsa vgf vbn vbp 0 vdd 0 csa
 xshaper vcsa vcsa_ref vcsa_ref2 vgf blh vsh vbl vbn vbp vdd 0 shaper

@@ -1,8 +1,9 @@
 * whole-channel fixture for the event benches
 
 * supply ramp, reset high from the start
-vsupply vdd 0 pwl(0 0 5u {vdd})
-vrst rst_source 0 pwl(0 0 5u {vdd} {t_release} {vdd} {t_release+1n} 0)
+.param t_ramp=5u
+vsupply vdd 0 pwl(0 0 {t_ramp} {vdd})
+vrst rst_source 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+1n} 0)
 rrst rst_source rst 50
 
 * clock through 50 Ohm, from just before reset release for clock_cycles periods

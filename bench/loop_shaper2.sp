@@ -17,7 +17,7 @@ vrst rst_source 0 0
 rrst rst_source rst 50
 
 * front end
-xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf vdd 0 bias
+xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf rst vdd 0 bias
 xcsa in vcsa vgf vbn vbp rst vdd 0 csa
 xshaper vcsa vcsa_ref vcsa_ref2 vgf blh vsh vbl vbn vbp vdd 0 shaper
 

@@ -20,7 +20,7 @@ bshot 0 in i = v(shot) * sqrt(2 * 1.602177e-19 * 1e-12 / (4 * 1.380649e-23 * (te
 iq 0 in dc 0 ac 1 pulse(0 {qin*100n} 2u 1n 1n 9n 1)
 
 * front end
-xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf vdd 0 bias
+xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf rst vdd 0 bias
 xcsa in vcsa vgf vbn vbp rst vdd 0 csa
 xshaper vcsa vcsa_ref vcsa_ref2 vgf blh vsh vbl vbn vbp vdd 0 shaper
 xblh vsh vbl blref rst blh vbn vbp vdd 0 blh

@@ -17,7 +17,7 @@ ileak 0 in 1p
 iq 0 in dc 0 pulse(0 200n 2u 1n 1n 9n 1)
 
 * front end
-xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf vdd 0 bias
+xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf rst vdd 0 bias
 xcsa in vcsa vgf vbn vbp rst vdd 0 csa
 xshaper vcsa vcsa_ref vcsa_ref2 vgf blh vsh vbl vbn vbp vdd 0 shaper
 xblh vsh vbl blref rst blh vbn vbp vdd 0 blh

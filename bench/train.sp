@@ -1,7 +1,8 @@
 locus-peak event train after the power-up reset
 .include $ROOT/spice/channel.spice
 
-.param t_release=125u clock_cycles=155
+* rst falls 120 us after the supply is up, the minimum reset
+.param t_release={t_ramp+120u} clock_cycles=155
 * The 10 MOhm across the threshold source draws about 85 nA from the pin at VBL, so the source
 * carries that much more than the net threshold current.
 .param ithr_leak=85n ithr_event={40n+ithr_leak} ithr_cal={2u+ithr_leak}

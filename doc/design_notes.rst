@@ -478,6 +478,43 @@ Injector range off centre
    Fix: the source is about 14 nA. Over the ten samples the baseline sits within -2.7 to +5.0 mV
    of VBL and at least 2.7 nA of range is left.
 
+Gain lost for events after the power-up reset
+   Symptom: with rst released 120 us after a 5 us supply ramp, twelve 2 fC events 30 us apart were
+   held at 185.6 mV/fC for the first and 49.5 mV/fC for the twelfth at ss_cold, and vcsa fell by
+   33 mV per event (``train``, extracted detector core, commit a8bdc3a).
+   Cause: the gate line vgf of Mf and Mz returns its 4 pF to vcsa_ref, so the supply ramp lifted it
+   with the reference, and only the replicas' 180 pA pulled it down. It read 0.51 V when rst fell at
+   ss_cold, against 0.085 V at its operating point, so Mf was off, and each event's charge stayed on
+   Cf until the folded cascode left saturation. No bench had put more than 2 fC of in-range charge
+   into the channel after the reset.
+   Fix: while rst is high, a follower of 0.5 uA copies a short replica of Mf (0.42 by 3 um at
+   90 pA, the long replicas' current density) onto the line through a switch, and the long replicas
+   take over when rst falls. The line reaches the replica's level by 80 us into the reset. It
+   then sits 19, 15 and -5 mV from the level it reaches 4 ms later at ss_cold, tt and ff_hot, the
+   short replica's length and the follower's offset together (front-end scratch runs of bias, csa,
+   shaper and blh through ``signoff sim``). The held gain of the twelve events is 185.4 to
+   187.8 mV/fC at ss_cold, 200.9 to 202.1 at tt and 220.8 to 221.3 at ff_hot with the 5 us ramp,
+   and 185.5 to 187.3, 201.0 to 201.5 and 220.6 to 221.4 with a 1 ms ramp, for which the settling
+   pulse never fires (``train``, extracted detector core, the change below included). The 0.5 fC
+   event of the overload bench now peaks at 87.7 mV at ss_cold.
+
+Baseline moved once Mf conducted after the reset
+   Symptom: with the precharge above and the 31 to 33 us settling pulse, baseline_at_release read
+   0.345 mV and baseline_shift 0.305 mV at ss_cold, against 0.3 mV (``frontend_startup``).
+   Cause: the bias lines were still settling when the pulse ended at 37 us. The input then drifted
+   by 11 mV and left vcsa 104 mV below it. With Mf at its operating point, Cf discharged over about
+   400 us after rst fell, and Mf and Mz saw drain voltages 11.5 mV apart, because vcsa_ref sits
+   that far below the input at ss_cold. The pole-zero network therefore did not cancel the
+   relaxation, and the baseline rose by 0.4 mV and came back. As a check only, a replica 20% wider
+   moved vcsa_ref 7 mV closer to the input and gave 0.14 and 0.19 mV.
+   Fix: the settling pulse, which shorts Cf and bypasses the charge amplifier's filters, lasts 72 to
+   75 us (delay capacitor 9.3 pF instead of 4.2 pF), so Cf is released after the bias lines have
+   settled, 45 to 48 us before rst falls at the minimum width. vcsa is within 1 mV of the input
+   when rst falls. The figures are 0.116 and 0.053 mV at ss_cold, 0.093 and 0.007 mV at tt and
+   0.035 and 0.024 mV at ff_hot, and baseline_shift_mismatch reads 0.132 mV over four samples at tt
+   (``frontend_startup``, schematic). A later rst pulse gets the short again only after rst has been
+   low for about 30 us (ff_hot) to 50 us (ss_cold), and a shorter short until about 150 us.
+
 Integration of the whole channel
 --------------------------------
 

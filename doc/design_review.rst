@@ -155,7 +155,7 @@ shows the repair.
        edge, because the baseline was still settling from the CSA's release and the holder's mode
        change
      - high
-     - The Cf short acts only for the first 31 to 33 us of a reset, every rst pulse is at least
+     - The Cf short acts only for the first 72 to 75 us of a reset, every rst pulse is at least
        120 us wide, and the holder's integrator is parked through its mode change
      - ``channel`` (cal_threshold at every corner); ``frontend_startup`` rows cf_release_lead,
        baseline_at_release, baseline_shift and baseline_shift_mismatch
@@ -236,6 +236,13 @@ shows the repair.
      - low
      - A missing variable is an error, and the untrimmed offset is printed with its sign
      - tests/test_trim.py, tests/test_capgain.py, tests/test_spicerun.py, tests/test_gmid.py
+   * - 29
+     - Mf stayed off after the power-up reset
+     - Twelve 2 fC events after the minimum reset fell to 49.5 mV/fC at ss_cold
+     - high
+     - A follower precharges Mf's gate line while rst is high, and Cf stays shorted until 72 to
+       75 us into the reset
+     - ``train`` rows at 5 us and 1 ms supply ramps
 
 Review of the changed plan
 --------------------------

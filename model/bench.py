@@ -126,7 +126,7 @@ def chain_deck(header, netlist, vdd):
     lines += [
         "",
         "* blocks as the channel connects them",
-        "xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf vdd 0 bias",
+        "xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf rst vdd 0 bias",
         "xcsa in vcsa vgf vbn vbp rst vdd 0 csa",
         "xshaper vcsa vcsa_ref vcsa_ref2 vgf blh vsh vbl vbn vbp vdd 0 shaper",
         "xblh vsh vbl blref rst blh vbn vbp vdd 0 blh",

@@ -1,5 +1,5 @@
 * Front-end bias
-.subckt bias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf vdd vss
+.subckt bias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf rst vdd vss
 
 * reference unit
 * The baseline reference, its buffer and the replicas run on private copies of the biases (nbias and
@@ -82,9 +82,8 @@ xmn3 pico pico vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58
 * reset gate bias
 * Mf and the twenty-one Mz copies share one gate line, set by fourteen copies of Mf fed with fourteen times
 * the current that gives Mf 2 GOhm at zero drain voltage. The gate capacitor returns to vcsa_ref, so the
-* supply ramp leaves Mf and Mz nearly off and the replicas pull the gate down over a few milliseconds. A
-* weak Mz keeps the baseline within 2 mV from the end of the reset, while the reset switch in the charge
-* amplifier clears Cf.
+* line follows the supply through the reference. On their own the replicas settle the line over
+* milliseconds, so the precharge below sets it while rst is high.
 * The gate-to-well capacitance of Mz couples the output swing into the line. With a line of its own, Mz
 * took that kick alone, conducted up to three times its share for tens of microseconds after a 20 fC
 * event and left a 9 mV tail at ff_hot. On one line Mf takes the same kick, so the pair stays balanced.
@@ -105,6 +104,23 @@ xmr11 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 
 xmr12 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmr13 vgf vgf vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcvg vgf vcsa_ref sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 pF, keeps the kick of a 20 fC event near 30 mV
+
+* reset gate precharge
+* The supply ramp lifts the line with vcsa_ref, and with Mf off every event's charge would stay on Cf.
+* While rst is high a follower copies a short replica onto the line, so the line is within about 20 mV
+* of its level by 80 us into the reset whatever the supply ramp, and the long replicas take over when
+* rst falls. The short replica keeps Mf's width, because at ss_cold a 0.84 um device reads 15 mV off.
+xmrf vgfast vgfast vcsa_ref vcsa_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf density at seven times its current, settles in microseconds
+xmnf vgfast pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of xmn4, 90 pA
+xrstn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrstp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmpt ptail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a vbp unit, 0.5 uA slews the line at 0.1 V/us
+xmpen ftail rstb ptail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ follower on while rst is high
+xmpa fa vgfast ftail ftail sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS pair for inputs down to 0.09 V at ss_cold, 2 um2 for about 3 mV of offset
+xmpb fb vgf ftail ftail sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmna fa fa vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, so the output side stays saturated at 0.1 V
+xmnb fb fa vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsw vgf rst fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 um long, so its leakage at 85 C stays far below the line's 180 pA
 
 * baseline reference
 * VBL is one NMOS gate-source voltage at a low gm/ID, so it stays 0.2 V above the vbn unit's gate

@@ -10,7 +10,7 @@
 .subckt channel in iref ithr clk rst read pdo flag trim4 trim3 trim2 trim1 trim0 cal_done vdd vss
 
 * analog blocks
-xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf vdd vss bias
+xbias iref vbn vbp vbl blref vcsa_ref vcsa_ref2 vgf rst vdd vss bias
 xcsa in vcsa vgf vbn vbp rst vdd vss csa
 xshaper vcsa vcsa_ref vcsa_ref2 vgf blh vsh vbl vbn vbp vdd vss shaper
 xblh vsh vbl blref rst blh vbn vbp vdd vss blh

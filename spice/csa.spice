@@ -12,10 +12,11 @@ xcf in vcsa sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cf 50 fF, the unit cell o
 xmf vcsa vgf in vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf, 1.7 GOhm at tt, long for the least current at ff_hot
 
 * reset
-* The switch shorts Cf only for the first 30 us or so of every reset, while the settling pulse is high,
+* The switch shorts Cf only for the first 75 us or so of every reset, while the settling pulse is high,
 * so the charge that the supply ramp leaves on Cf is cleared in microseconds rather than through Mf.
-* It opens well before rst may fall, so the fast baseline holder absorbs the release step. Three
-* inverters square the slow edge of the pulse. The last two switch within a nanosecond, so the switch
+* It opens at least 45 us before rst may fall, so the fast baseline holder absorbs the release step.
+* With a slow supply ramp (1 ms) and rst high from the start the pulse never fires, and Mf, whose gate
+* the bias cell precharges during the ramp, clears Cf instead. Three inverters square the slow edge of the pulse. The last two switch within a nanosecond, so the switch
 * leaves about half of its channel charge on the input, and the half-width dummy, which turns on as
 * the switch turns off, takes it back together with the overlap charge.
 xrstinvn shortpre settleb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
@@ -30,14 +31,15 @@ xmdummy in shortb in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.16 ad=0.12 as=0.12 p
 * settling pulse
 * The load and cascode gate filters of the amplifier take tens of microseconds to settle after the
 * supply ramp, and the input level drifts with them, nine times larger at vcsa once Cf is released.
-* Their resistors are bypassed for the first 30 us or so of every reset (until 36 to 37 us after the
-* start of the supply ramp at the three corners). The cascode gate needs a transmission gate, because
-* at ss_cold an NMOS alone barely conducts at 0.96 V.
+* Their resistors are bypassed, and Cf stays shorted, for the first 72 to 75 us of every reset (until 77
+* to 80 us after the start of the supply ramp at the three corners). By then the bias lines have
+* settled, so Cf is released with little charge for Mf to bleed into the baseline afterwards. The
+* cascode gate needs a transmission gate, because at ss_cold an NMOS alone barely conducts at 0.96 V.
 xrstinv2n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 xrstinv2p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 xrdelay1 rst delayhalf vss sky130_fd_pr__res_xhigh_po_0p35 l=813 $ 6 MOhm
 xrdelay2 delayhalf delayed vss sky130_fd_pr__res_xhigh_po_0p35 l=813 $ 6 MOhm
-xcdelay vss delayed vss vss sky130_fd_pr__pfet_01v8 w=34 l=20 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ 4.2 pF, 50 us, accumulation so that it holds its value from 0 V
+xcdelay vss delayed vss vss sky130_fd_pr__pfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 9.3 pF, 110 us, accumulation so that it holds its value from 0 V
 xnorp1 norstack rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up, trip point near mid-supply
 xnorp2 settle delayed norstack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up
 xnorn1 settle rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak and long, little crossover current on the slow input
