@@ -84,7 +84,7 @@ xm7 out vnl vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps
 * fast. The read-phase capacitor and its nulling resistor join once the peak is held.
 xccw nccw out sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 60 fF, small so out swings fast as the charging current falls at the peak, with the drawn wiring on out
 xrcw n1 nccw vss sky130_fd_pr__res_high_po_0p35 l=630 $ 700 k, write-loop zero
-xccr nccr out sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF
+xccr nccr out sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.66 pF, keeps the read crossover below the output pole at ff_hot, where the read switch puts pdo's 1 pF on out
 xrcr n1 nrcr vss sky130_fd_pr__res_high_po_0p35 l=30 $ about 33 k, low enough that the buffer holds its margin with pdo disconnected
 xcsn nrcr fbon nccr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small beside 78 k
 xcsp nrcr fbonb nccr vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch half, lvt for the 0.8 to 1.4 V signal range
