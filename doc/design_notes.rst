@@ -872,6 +872,65 @@ Read-loop phase a turn away on the extracted core
    ff_hot on the extracted core in the whole run of commit 9e3fadd (50.9 deg on the schematic,
    commit 1d3238f).
 
+Read-buffer margin at ff_hot with the channel's bias
+   Symptom: ``loop_pd`` read 41.7, 41.8, 42.6 and 45.8 deg with Chold 10, 50, 200 and 460 mV above
+   VBL at ff_hot, against 45 deg, and 59.1 deg at tt (extracted core, commit 0bb09c8). Up to that
+   commit the bench read 47.4 deg, because it biased the core from one ideal unit diode instead of
+   the bias cell, opened the loop by voltage injection alone, which reads about 1.6 deg high at this
+   probe, and held Chold no lower than 0.85 V, 47 mV above the 0.803 V that the bias cell makes at
+   ff_hot. The bench now feeds the bias cell as the channel does, takes vsh and the held levels from
+   its VBL, and combines voltage and current injection at the core's feedback port (Tian's method).
+   Cause: at ff_hot the read switch has its lowest resistance (0.59 kOhm with Chold at VBL + 10 mV,
+   against 1.15 kOhm at tt and 10 kOhm at ss_cold), so pdo's 1 pF loads out directly and the output
+   pole falls close to the crossover. The nulling resistance, 28.1 kOhm of poly at res low and
+   4.5 kOhm of its switch, then exceeds 1/gm of the output device (19.7 kOhm at 85 C) by only
+   13 kOhm, against 22 kOhm at tt, so the zero that should offset the output pole lies well above
+   it. The schematic reads 45.1 deg, and the drawn wiring on out and n1 takes 3.5 deg more
+   (operating points and loop gain of the schematic at commit 0bb09c8).
+   Fix: the read-phase Miller capacitor is 18 by 18 um (0.66 pF) instead of 15 by 15 um (0.46 pF),
+   which lowers the crossover at ff_hot from 10.4 MHz to 8.8 MHz. Its switch keeps it out of the
+   write loop. Two other changes were tried on the schematic and not kept: a nulling resistor of
+   about 45 kOhm gave 56.2 deg at ff_hot but left the buffer 2.2 deg at ss_cold while read is low,
+   and a read switch of half the width gave only 47.3 deg at ff_hot.
+   Result at commit afd01e1, extracted core unless named:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, corner
+        - Before
+        - After
+      * - ``loop_pd`` ff_hot, 10, 50, 200 and 460 mV above VBL
+        - 41.7, 41.8, 42.6, 45.8 deg
+        - 51.2, 51.4, 52.1, 54.7 deg
+      * - ``loop_pd`` tt and ss_cold, worst level
+        - 59.1, 80.5 deg
+        - 69.8, 87.4 deg
+      * - ``pd_write`` margin at ff_hot, tt and ss_cold (schematic core)
+        - 18.07, 18.27, 20.52 deg
+        - 18.07, 18.27, 20.52 deg
+      * - ``pd_write`` read offset at ff_hot (schematic core)
+        - 0.434 mV
+        - 0.434 mV
+      * - ``pd_alone`` ff_hot, worst error and hold drop
+        - 2.501 mV, 0.104 mV
+        - 2.506 mV, 0.106 mV
+      * - ``pd_cases`` ff_hot, cases a and b, return level
+        - 1.864, 2.497, 7.137 mV
+        - 1.865, 2.499, 7.140 mV
+      * - ``peakhold`` ff_hot at 0.05, 0.5 and 2 fC
+        - 1.07, 2.53, 2.35 mV
+        - 1.14, 2.47, 2.35 mV
+      * - ``droop`` ff_hot
+        - 0.269 mV
+        - 0.276 mV
+
+   ``signoff/peakdet.toml`` passes with the new drawing, and ``pd_alone`` there reads at most
+   2.506 mV and a hold drop of at most 0.292 mV (ss_cold, 400 mV). Note that the buffer's loop with
+   read low, where it drives only the guards, is judged by no row. It has 25.0 deg at ss_cold with
+   Chold at VBL + 10 mV (24.0 deg before the change), at a crossover of 70 MHz (a copy of
+   ``loop_pd`` with rden low, extracted), and ``pd_alone`` reads at most 0.18 mV of hold_ring_mv there.
+
 Crossed corners
 ---------------
 

@@ -236,6 +236,12 @@ shows the repair.
      - low
      - A missing variable is an error, and the untrimmed offset is printed with its sign
      - tests/test_trim.py, tests/test_capgain.py, tests/test_spicerun.py, tests/test_gmid.py
+   * - 28
+     - The read buffer's margin was judged on an ideal bias
+     - 41.7 deg at ff_hot, Chold at VBL + 10 mV, biased from the bias cell, by Tian's method
+     - high
+     - Read-phase Miller capacitor of 0.66 pF instead of 0.46 pF
+     - ``loop_pd`` (stability_pd)
 
 Review of the changed plan
 --------------------------
