@@ -72,8 +72,8 @@ Ports
    * - rst
      - digital input
      - active high, every pulse at least 120 us wide
-     - shorts Cf early in the pulse, puts the BLH in fast mode, clears the peak detector; the
-       search starts when it falls
+     - precharges the gate line of Mf and Mz, shorts Cf early in the pulse, puts the BLH in fast
+       mode, clears the peak detector; the search starts when it falls
    * - read
      - digital input
      - active high
@@ -99,8 +99,8 @@ Timing
    vdd    __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
    rst    __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________________________
             |<--- at least 120 us --->|
-   Cf short __/‾‾‾‾\_____________________________________________________________________
-            |<31-33us>|
+   Cf short __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________________________________________
+            |<- 72-75 us ->|
    clk    ______________________________/‾\_/‾\_/‾\ ... /‾\_/‾\________________________
    cal_done ____________________________|<-- 14.4 to 14.5 us -->/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
    charge              no charge from the short's release to cal_done      ^ event
@@ -110,20 +110,30 @@ Timing
    pdo    ---------------------------------------------------------------------<peak>--
 
 Hold rst high for at least 120 us after the supply is up, and make every later rst pulse at least
-120 us wide. The charge amplifier's feedback capacitor is shorted for the first 31 to 33 us of each
-pulse only, so the fast baseline holder absorbs its release before rst falls. The search starts when
-rst falls and cal_done rises 14.4 to 14.5 us later. No charge may arrive from the release of the
-short to cal_done (about 102 us for a 120 us pulse, W - 31.6 + 14.4 us for a pulse W us wide),
-because such a photon moves the baseline that the search trims against. If rst rises again within
-about 50 us of its previous fall, the short does not act again, and the whole pulse must be free of
-charge.
+120 us wide. While rst is high, the bias cell sets the gate line of Mf and Mz to its operating
+level, which it reaches by 80 us into the reset. The charge amplifier's feedback capacitor is
+shorted for the first 72 to 75 us of each pulse and released at least 45 us before rst falls, so the
+fast baseline holder absorbs the release. These times hold for a supply that rises within 5 us, as
+in the benches. With a slow supply ramp (1 ms) and rst high from the start, the short does not act
+at power-up, and Mf clears the charge that the ramp leaves on Cf while the supply rises; the held
+gain of events after such a reset is in the results below (train_gain rows at a 1 ms ramp). The
+search starts when rst falls and cal_done rises 14.4 to 14.5 us later. No charge may arrive from
+the release of the short to cal_done (about 62 us for a 120 us pulse, W - 72 + 14.5 us for a pulse
+W us wide), because such a photon moves the baseline that the search trims against. Where the short
+does not act, the whole pulse must be free of charge: at power-up with a slow supply ramp, and when
+rst rises again within about 30 us (ff_hot) to 50 us (ss_cold) of its previous fall. Until about
+150 us after that fall the short acts for less than its full time, and the whole pulse must be free
+of charge too.
 
 Raise read after flag. pdo is connected only once the peak is held, so a read raised with flag waits
 for the peak; for a 400 mV peak pdo is within 1 mV of its final value 1.43 to 1.54 us after flag.
 The falling edge of read returns the detector to tracking, and it then arms on the next flag edge.
-The timing figures come from the start-up bench (``frontend_startup``) and the detector's case bench
-(``pd_cases``) of the whole run of commit 9e3fadd at tt, ss_cold and ff_hot, with the peak
-detector's core extracted and the rest on schematics.
+The times of the short and of the search come from the start-up bench (``frontend_startup``) of the
+whole run of commit WHOLE_RUN, and the read time from the detector's case bench (``pd_cases``) of the
+whole run of commit 9e3fadd, at tt, ss_cold and ff_hot, with the peak detector's core extracted and
+the rest on schematics. The precharge time and the figures for a repeated pulse come from front-end
+runs of commit a5322f0 (bias, csa, shaper and blh on their schematics), with rst raised again 30 to
+150 us after it fell.
 
 Operating conditions
 --------------------
@@ -213,7 +223,10 @@ Estimates and what is not met
   capacitors high, and ff at -20 C), the shaper's output 5 us after a 2 fC peak is 2.49 and 1.19 mV
   from the baseline against the 1 mV of the tail row (``tail`` in bench/crossed.toml, schematic,
   commit 6f5461f). The cause is the reference replica of the charge amplifier's input (design notes,
-  Crossed corners).
+  Crossed corners). At ss process, 1.62 V and -20 C with resistors and capacitors low, where the
+  shaper peaks in 0.76 us, the whole channel holds a 2 fC event 32.5 mV above its shaper peak
+  against 5 mV, while 0.05 and 0.5 fC stay within it (``peakhold`` in bench/crossed.toml, extracted
+  detector core, commit c46bb66).
 - The held-peak stretch goal of 2 mV is missed at some charges; the binding 5 mV row is met.
 
 Typical curves

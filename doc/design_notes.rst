@@ -612,8 +612,9 @@ Charge amplifier saturated after a 20 fC event
    Cause: reset leaves the output 110 mV below the input with Mf nearly off, which leaves about
    250 mV of swing (about 12 fC). The excess stays on the input, and Mf, whose gate line is still
    settling 20 us after reset, does not remove it within the run.
-   Fix: none. The row compares the held value with the event's own shaper peak, which the
-   detector holds within 1.9 mV; the lost gain after an overload is not judged by a row.
+   Fix: none at first, because the row compares the held value with the event's own shaper peak,
+   which the detector held within 1.9 mV. The cause went with the precharge of the gate line (see
+   Gain lost for events after the power-up reset), and the 0.5 fC event now peaks at 87.7 mV.
 
 Whole-channel runs stepped twice as finely as the block benches
    Symptom: ``peakhold`` took about 175 s of one core at tt, with 13,146 time points.
@@ -1103,13 +1104,20 @@ for 10, 100 and 400 mV peaks, driven with the peaking time of the corner of the 
      - 0.09
      - 0.11
 
-Every block works at every crossing. Three rows miss there. The shaper's tail reaches 2.2 mV at
+In these block benches three rows miss at the crossings. The shaper's tail reaches 2.2 mV at
 ff_rc_high, against 0.58 mV at ff_hot: the holder's loop and the pole-zero pair follow the
 transistors while the time constants follow the passives, and that crossing pulls them furthest
 apart. It is listed in ``signoff/pending`` under crossed-shaper-tail. The peak detector's hold drop
 misses at ss_hot and ss_rc_low as it does at ss_cold, and its write-loop margin misses everywhere; both
 rows are listed already. The peaking time leaves 0.95 to 1.05 us at six of the nine corners, as
 the passive corners move it; its row is judged at tt only.
+
+These benches do not show that every block works at every crossing. pd_alone drives the detector
+with a pulse of the peaking time of the corner of the same temperature (1.108 us at -20 C, from
+ss_cold), so it never sees the 0.761 us pulse of ss_rc_low. The whole channel at ss_rc_low holds a
+2 fC event 32.5 mV above its shaper peak, against the 5 mV of the held-peak row, while 0.05 and
+0.5 fC stay within 4.91 and 2.86 mV (``peakhold`` in bench/crossed.toml, extracted detector core,
+commit c46bb66, no mismatch). It is listed in ``signoff/pending`` under crossed-peak-hold.
 
 Two later changes moved these rows, each run at the crossings for its own bench only (schematic).
 With Mf and Mz on one gate line (commit 6fbf11b) every tail is negative, because the gate coupling

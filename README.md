@@ -31,22 +31,31 @@ after reset.
 | iref | analog input | 1 uA into the pin | reference of every bias current |
 | ithr | analog input | 0 to 2 uA into the pin | threshold through the channel's 100 kOhm on VBL, 1 uA is 100 mV (0.5 fC) |
 | clk | digital input | 10 MHz | calibration logic only, may stop after cal_done |
-| rst | digital input | active high, every pulse at least 120 us wide | shorts Cf for the first 31 to 33 us, puts the BLH in fast mode, clears the PD; calibration restarts when it falls |
+| rst | digital input | active high, every pulse at least 120 us wide | precharges the gate line of Mf and Mz, shorts Cf for the first 72 to 75 us, puts the BLH in fast mode, clears the PD; calibration restarts when it falls |
 | read | digital input | active high | connects the held peak to pdo once it is held; its falling edge re-arms the PD |
 | pdo | analog output | VBL to VBL + 0.46 V | held peak, driven while read is high, into 1 pF |
 | flag | digital output | CMOS | discriminator output |
 | trim[4:0], cal_done | digital outputs | CMOS | trim word and calibration done, from the logic through kit buffers |
 
 Hold rst high for at least 120 us from the time the supply is up, and make every later rst pulse
-at least 120 us wide too. The charge amplifier's feedback capacitor is shorted only for the first
-31 to 33 us of each pulse, so the fast baseline holder absorbs its release before rst falls.
+at least 120 us wide too. While rst is high, the bias cell sets the common gate line of the charge
+amplifier's feedback resistor Mf and the pole-zero resistor Mz to its operating level, which it
+reaches by 80 us into the reset. The charge amplifier's feedback capacitor is shorted for the first
+72 to 75 us of each pulse and released at least 45 us before rst falls at the minimum width, so the
+fast baseline holder absorbs the release. These times hold for a supply that rises within 5 us, as
+in the benches. With a slow supply ramp (1 ms) and rst high from the start, the short does not act
+at power-up, and Mf clears the charge that the ramp leaves on the capacitor while the supply rises.
 Calibration starts when rst falls and cal_done rises 14.4 to 14.5 us later. No charge may arrive
-from the release of the short to cal_done, a window of about 102 us for a 120 us pulse (W - 31.6 +
-14.4 us for a pulse W us wide), because a photon in that window moves the baseline that the search
-trims against. If rst rises again within about 50 us of its previous fall, the short does not act
-again and the whole pulse must be free of charge. These figures come from the start-up bench
-(`frontend_startup`) in the whole runs of commits 9e3fadd and 7b0ffed, on the schematic at tt, ss_cold
-and ff_hot.
+from the release of the short to cal_done, a window of about 62 us for a 120 us pulse (W - 72 +
+14.5 us for a pulse W us wide), because a photon in that window moves the baseline that the search
+trims against. Where the short does not act, the whole pulse must be free of charge. That is the
+case at power-up with a slow supply ramp, and when rst rises again within about 30 us (ff_hot) to
+50 us (ss_cold) of its previous fall. Until about 150 us after that fall the short acts for less
+than its full time, and the whole pulse must be free of charge too. The times of the short and of
+calibration come from the start-up and event-train benches (`frontend_startup`, `train`) in the
+whole run of commit WHOLE_RUN at tt, ss_cold and ff_hot. The precharge time and the figures for a
+repeated pulse come from front-end runs of commit a5322f0 (bias, csa, shaper and blh on their
+schematics through `signoff sim`), with rst raised again 30 to 150 us after it fell.
 
 Raise read after flag. pdo is connected only once the peak is held, so a read raised with flag waits
 for the peak. For a 400 mV peak pdo is within 1 mV of its final value 1.43 to 1.54 us after flag
