@@ -129,7 +129,7 @@ Raise read after flag. pdo is connected only once the peak is held, so a read ra
 for the peak; for a 400 mV peak pdo is within 1 mV of its final value 1.43 to 1.54 us after flag.
 The falling edge of read returns the detector to tracking, and it then arms on the next flag edge.
 The times of the short and of the search come from the start-up bench (``frontend_startup``) of the
-whole run of commit WHOLE_RUN, and the read time from the detector's case bench (``pd_cases``) of the
+whole run of commit a535c14, and the read time from the detector's case bench (``pd_cases``) of the
 whole run of commit 9e3fadd, at tt, ss_cold and ff_hot, with the peak detector's core extracted and
 the rest on schematics. The precharge time and the figures for a repeated pulse come from front-end
 runs of commit a5322f0 (bias, csa, shaper and blh on their schematics), with rst raised again 30 to
@@ -215,7 +215,7 @@ Estimates and what is not met
   the sum is an upper bound.
 - The write loop's phase margin towards zero charging current (pd_write_margin) is not met: 18.1 to
   20.5 deg against 45 deg at 3 nA (``pd_write``, schematic of the detector core, whole run of commit
-  7b0ffed), with 42.7 deg at 0.1 uA and at least 49.8 deg from 0.3 uA up at ff_hot (extracted core,
+  a535c14), with 42.7 deg at 0.1 uA and at least 49.8 deg from 0.3 uA up at ff_hot (extracted core,
   scratch runs of commit 32da3b2). The loop has
   no gain at zero net charging current, and the held-peak rows, which depend on it, are met. Three
   attempts are recorded in the design notes.

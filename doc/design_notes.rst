@@ -1198,7 +1198,15 @@ peakhold 5,774 s, channel 1,815 s, restart 1,027 s, model 281 s; the three fault
 commit 9e3fadd and 1,939 s in that of 9fbe044 with the same deck, so the machine ran at about the
 speed of the slower of those two days. A second whole run on a clean clone of commit 34a9c02,
 whose changes touch only the model bench's and the flow's scripts, took 2,040 s (``signoff run
-signoff/channel.toml`` 1,803 s, 9,973 s of simulation). ci-time stays in ``signoff/pending``.
+signoff/channel.toml`` 1,803 s, 9,973 s of simulation). ci-time stayed in ``signoff/pending``.
+
+The whole ``.ci/run`` on a clean clone of commit a535c14, which adds the ``train`` bench (six
+whole-channel runs), took 1,396 s with 8 cores and an empty HOME: ``signoff run
+signoff/channel.toml`` 1,242 s (176 simulations, 8,577 s of simulation; peakhold 3,223 s, train
+1,871 s, channel 850 s, restart 466 s; the three faults 68 s) and ``signoff/peakdet.toml`` 56 s.
+The channel bench took 850 s against 1,815 s in the run of commit 7b0ffed, so the machine ran at
+about the speed of the fast day of commit 9e3fadd. The run met the 30 minutes aimed at, and a run on
+a slow day can still miss them by the same tens of percent.
 
 Clock breakpoints in the event benches
    Symptom: a ``peakhold`` run at tt and 0.5 fC (commit 6f5461f, ngspice's own count) took 26,553

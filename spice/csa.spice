@@ -16,9 +16,10 @@ xmf vcsa vgf in vcsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=
 * so the charge that the supply ramp leaves on Cf is cleared in microseconds rather than through Mf.
 * It opens at least 45 us before rst may fall, so the fast baseline holder absorbs the release step.
 * With a slow supply ramp (1 ms) and rst high from the start the pulse never fires, and Mf, whose gate
-* the bias cell precharges during the ramp, clears Cf instead. Three inverters square the slow edge of the pulse. The last two switch within a nanosecond, so the switch
-* leaves about half of its channel charge on the input, and the half-width dummy, which turns on as
-* the switch turns off, takes it back together with the overlap charge.
+* the bias cell precharges during the ramp, clears Cf instead. Three inverters square the slow edge
+* of the pulse. The last two switch within a nanosecond, so the switch leaves about half of its
+* channel charge on the input, and the half-width dummy, which turns on as the switch turns off,
+* takes it back together with the overlap charge.
 xrstinvn shortpre settleb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 xrstinvp shortpre settleb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 xrstpren shortb shortpre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter

@@ -53,7 +53,7 @@ case at power-up with a slow supply ramp, and when rst rises again within about 
 50 us (ss_cold) of its previous fall. Until about 150 us after that fall the short acts for less
 than its full time, and the whole pulse must be free of charge too. The times of the short and of
 calibration come from the start-up and event-train benches (`frontend_startup`, `train`) in the
-whole run of commit WHOLE_RUN at tt, ss_cold and ff_hot. The precharge time and the figures for a
+whole run of commit a535c14 at tt, ss_cold and ff_hot. The precharge time and the figures for a
 repeated pulse come from front-end runs of commit a5322f0 (bias, csa, shaper and blh on their
 schematics through `signoff sim`), with rst raised again 30 to 150 us after it fell.
 
@@ -64,7 +64,7 @@ cut of the detector (2.7 us for 0.05 fC) and have not been measured with the pre
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 7b0ffed, 8 cores,
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit a535c14, 8 cores,
 empty HOME (`build/signoff/*/spec/table.md` of that run). The peak detector's analog core
 (`peakdet_core`) is simulated from its drawn layout, extracted with capacitance only, wherever a bench
 includes the whole channel or the core; its phase control (`peakdet_ctrl`, not drawn yet) and every
@@ -76,37 +76,39 @@ is in `doc/datasheet.rst`; rows that are not met are listed, with their cause, i
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | ENC at 200 fF, 1 us (noise, .noise estimate) | at most 150 e rms | 89.4 e rms | ff_hot | met (stretch 100 e met) |
-| Charge gain at the held output, whole channel with the logic (channel) | 170 to 230 mV/fC | 199.4 mV/fC | tt | met |
-| Charge gain at every corner (channel) | 170 to 230 mV/fC | 183.7 at ss_cold, 218.7 at ff_hot | | met, at least 11.3 mV/fC inside |
+| Charge gain at the held output, whole channel with the logic (channel) | 170 to 230 mV/fC | 196.9 mV/fC | tt | met |
+| Charge gain at every corner (channel) | 170 to 230 mV/fC | 184.6 at ss_cold, 218.8 at ff_hot | | met, at least 11.2 mV/fC inside |
+| Held gain of twelve 2 fC events 30 us apart after the minimum power-up reset, 5 us and 1 ms supply ramps (train) | 170 to 230 mV/fC | 185.6 to 187.8 at ss_cold, 220.6 to 221.3 at ff_hot | | met |
 | Calibration time after reset release (channel) | at most 20 us | 14.5 us | tt | met |
-| Trimmed threshold error (channel) | at most 0.01 fC | 0.0014 fC | tt | met |
+| Trimmed threshold error (channel) | at most 0.01 fC | 0.0015 fC | tt | met |
 | Trim yield, 40 mismatch samples (trim, through the model) | at least 95% | 100% | ss_cold | met |
-| Held peak against the shaper peak at 0.05, 0.5 and 2 fC (peakhold) | at most 5 mV | 2.53 mV | ff_hot, 0.5 fC | met (stretch 2 mV missed) |
-| Held peak over 10 mismatch samples at 1.62 V (peakhold) | at most 5 mV | 2.28 mV | tt, 0.5 fC, sample 7 | met |
-| Hold droop over 20 us (droop) | at most 2 mV | 0.27 mV | ff_hot | met |
+| Held peak against the shaper peak at 0.05, 0.5 and 2 fC (peakhold) | at most 5 mV | 2.47 mV | ff_hot, 0.5 fC | met (stretch 2 mV missed) |
+| Held peak over 10 mismatch samples at 1.62 V (peakhold) | at most 5 mV | 2.36 mV | tt, 0.5 fC, sample 3 | met |
+| Hold droop over 20 us (droop) | at most 2 mV | 0.28 mV | ff_hot | met |
 | Power after calibration, transistors and logic (power) | at most 0.35 mW | 0.202 mW (0.188 + 0.014 from the flow) | tt | met |
-| Model's held gain against the transistors (model) | within 3% | 2.81% | ff_hot | met |
-| Loop phase margins: CSA, shaper 1, shaper 2, BLH, PD buffer, VBL buffer | at least 45 deg | 103.6, 60.4, 73.1, 74.9, 47.4, 86.6 deg | | met |
+| Model's held gain against the transistors (model) | within 3% | 2.83% | ff_hot | met |
+| Loop phase margins: CSA, shaper 1, shaper 2, BLH, PD buffer, VBL buffer | at least 45 deg | 103.6, 60.4, 73.1, 74.9, 51.2, 86.6 deg | | met |
 | Logic bench in Icarus and Verilator, reset unknowns (logic) | 0 | 0, 0, 0 | RTL | met |
 | Routed logic: violations, setup and hold slack slow / fast with 5% derate (flow) | 0, at least 0 ns | 0; 9.26 / 0.68 ns; 9.69 / 0.21 ns | | met |
 | Gain at the passive corners with typical transistors (capgain) | 170 to 230 mV/fC | 185.4 (high), 213.9 (low) mV/fC | tt | met |
 | Peaking time (noise) | 0.95 to 1.05 us at tt | 1.036 us | tt | met |
 | Shaper output 5 us after a 2 fC peak (tail) | at most 1 mV | 0.49 mV | ss_cold | met |
-| Baseline at the end of the search against 500 us later (frontend_startup) | at most 0.3 mV | 0.082 mV; 0.12 mV over 4 mismatch samples | ss_cold; tt | met |
+| Cf short released before rst falls at the minimum width (frontend_startup) | at least 30 us | 45.3 us | ss_cold | met |
+| Baseline when rst falls against 100 us later (frontend_startup) | at most 0.3 mV | 0.116 mV | ss_cold | met |
+| Baseline at the end of the search against 500 us later (frontend_startup) | at most 0.3 mV | 0.053 mV; 0.13 mV over 4 mismatch samples | ss_cold; tt | met |
 | PD write loop phase margin, down to 3 nA (pd_write, schematic core) | at least 45 deg | 18.1 deg | ff_hot | not met (three attempts) |
-| 0.5 fC event 30 us after a 20 fC event (overload) | at most 5 mV | 2.49 mV | ff_hot | met |
-| First of two events 4 us apart held (pileup) | at most 5 mV | 2.66 mV | ff_hot | met |
-| Read with no event: pdo moved, next event held (idle_read) | 10 mV, 5 mV | 0.70 mV, 2.52 mV | ff_hot | met |
+| 0.5 fC event 30 us after a 20 fC event (overload) | at most 5 mV | 2.45 mV | ff_hot | met |
+| First of two events 4 us apart held (pileup) | at most 5 mV | 2.68 mV | ff_hot | met |
+| Read with no event: pdo moved, next event held (idle_read) | 10 mV, 5 mV | 0.69 mV, 2.46 mV | ff_hot | met |
 | Reset in the middle of the search: trim word change, calibration time (restart) | 0 codes, 20 us | 0, 14.4 us | | met |
 
 The drawn core alone (`signoff/peakdet.toml`) holds semi-Gaussian pulses of 10, 100 and 400 mV within
-2.50 mV at the three corners on its extraction (26,763 um2), and passes Magic and KLayout DRC and
+2.51 mV at the three corners on its extraction (26,763 um2), and passes Magic and KLayout DRC and
 netgen LVS. All four planted faults are caught: Cf drawn at half area (gain_cap_high), C1 drawn with
 eight units (the model's gain window), the search left running after cal_done (logic bench) and a
-missing via in the core's layout (LVS). The whole `.ci/run` took 2,322 s, and 2,040 s on a clean clone of
-commit 34a9c02, which changed only how the model bench and the flow's scripts are written; both are
-over the 30 minutes aimed at, and the machine's speed moves the time by tens of percent (see
-`signoff/pending`, ci-time).
+missing via in the core's layout (LVS). The whole `.ci/run` took 1,396 s, within the 30 minutes aimed
+at. Earlier whole runs with fewer benches took 2,040 and 2,322 s, because the machine's speed moves the
+time by tens of percent (design notes, Run time).
 
 ## Using it
 
