@@ -72,8 +72,9 @@ Ports
    * - rst
      - digital input
      - active high, every pulse at least 120 us wide
-     - precharges the gate line of Mf and Mz, shorts Cf early in the pulse, puts the BLH in fast
-       mode, clears the peak detector; the search starts when it falls
+     - precharges the gate line of Mf and Mz, shorts Cf early in the pulse (not at power-up with a
+       slow supply ramp), puts the BLH in fast mode, clears the peak detector; the search starts
+       when it falls
    * - read
      - digital input
      - active high

@@ -31,7 +31,7 @@ after reset.
 | iref | analog input | 1 uA into the pin | reference of every bias current |
 | ithr | analog input | 0 to 2 uA into the pin | threshold through the channel's 100 kOhm on VBL, 1 uA is 100 mV (0.5 fC) |
 | clk | digital input | 10 MHz | calibration logic only, may stop after cal_done |
-| rst | digital input | active high, every pulse at least 120 us wide | precharges the gate line of Mf and Mz, shorts Cf for the first 72 to 75 us, puts the BLH in fast mode, clears the PD; calibration restarts when it falls |
+| rst | digital input | active high, every pulse at least 120 us wide | precharges the gate line of Mf and Mz, shorts Cf for the first 72 to 75 us (not at power-up with a slow supply ramp), puts the BLH in fast mode, clears the PD; calibration restarts when it falls |
 | read | digital input | active high | connects the held peak to pdo once it is held; its falling edge re-arms the PD |
 | pdo | analog output | VBL to VBL + 0.46 V | held peak, driven while read is high, into 1 pF |
 | flag | digital output | CMOS | discriminator output |
